@@ -170,7 +170,10 @@ module fercal_seq #(
     assign ctl[17] = cmp_vin;                             // comparators on VIN
     assign ctl[18] = cmp_out;                             // comparators on OUT
     assign ctl[19] = ~clk & running;                      // comparator clock
-    assign ctl[20] = waking;                              // CMFB init
+    // The NMOS gates float on capacitors between refreshes, so they are set to VBN again in
+    // the high half of every clock 0, while the amplifier is held in reset. This also lets the
+    // first frame finish what a slow bias left undone at wake.
+    assign ctl[20] = waking | high & track_a_vin;         // CMFB init
     assign ctl[21] = waking & (pd_s | count > 4'd1);      // bias boost
     assign ctl[22] = ~pd;                                 // analog enable
 

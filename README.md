@@ -36,8 +36,10 @@ which leaves no memory from one cycle to the next.
 
 Every switched node sits where one device of its transmission gate conducts at every corner:
 inputs at 0.10 to 0.70 V, outputs and sub-DAC at 0.40 to 0.70 V, and the summing node on the PMOS
-gate of the amplifier at VBP. The NMOS gate of the amplifier is AC-coupled to the summing node and
-gets its DC level at wake, after which the CMFB capacitors move it with the output common mode.
+gate of the amplifier at VBP. The NMOS gate of the amplifier is AC-coupled to the summing node by
+0.5 pF, so it adds its transconductance to the PMOS's. It is set to VBN at wake and again in the
+high half of every clock 0, while the amplifier is held in reset, and in between the CMFB
+capacitors move it with the output common mode.
 
 On the falling edge only the tracking set's top plates open, which takes the sample. The bottom
 plates, the amplifying set and the comparator input stay connected until the comparators have

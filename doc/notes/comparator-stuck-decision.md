@@ -1,4 +1,4 @@
-# A comparator keeps its last decision now and then (open)
+# A comparator keeps its last decision now and then
 
 ## What failed
 
@@ -11,20 +11,26 @@ its threshold:
 | slow_cold | 8 (x = 0.0625) | 2 | -249 mV | 1 (lo still high) | 0 |
 | fast_hot | 15 (x = 0.9375) | 6 | +92 mV | 0 (hi and lo still low) | 2 |
 
-Standalone, with the converter's 2 ns step and 5 ns ceiling, the comparator decides such inputs
-right. The runaway conversion is a training level at slow_cold, so the staircase misses by 22 LSB
-there, and it gives the 100 mV common-mode spread of both corners.
+After the amplifier and CMFB changes of the notes on settling and on the NMOS gates, the same
+thing happened at typical: in a 2-conversion run (x = -0.9375, then -0.8125) conversion 1 took
+d7 = 2 on a residue of -108 mV, where d6 had been 2.
 
-A two-conversion rerun at slow_cold (inputs x = -0.0625 then 0.0625, the comparator outputs
-saved) shows what happens: after clock 7 the lo comparator decided 1 on a 32 mV residue within
-2 ns, as it should, and then its SR latch fell back to 0 about 19 ns later, exactly when the held
-switches released and its inputs moved by 3 to 10 mV of common mode. A latched StrongARM should
-not flip on that, so its internal nodes (P, Q, X, Y) are the next thing to look at. The sequencer registers the latch on
-the next rising edge and takes the late value.
+## Why
 
-## Status
+The comparators are right and the simulator is wrong. With the internal nodes of both comparators
+saved, both decided d7 = 0 within 0.6 ns of the clock edge (P low, Q high), and then, about 17 ns
+later, P and Q of both comparators swapped in a single time step of 1.6 ns, the step in which the
+sampler's release moved their inputs by 10 to 30 mV of common mode. From then on every node of the
+two latches alternated by 10 to 20 mV from one step to the next, which is the ringing of
+trapezoidal integration on a stiff node. A latched StrongARM with its nodes at the rails cannot
+flip on a few tens of millivolts, and the SR latch simply followed the wrong P and Q.
 
-The cause is not found yet. The candidates are the simulator's step through the latch's
-regeneration in the whole circuit (xtrtol=7), and kickback of the two comparators' 16 um input
-pairs through the shared mux at the moment the tracking set opens. convert_corners stays in
-signoff/pending until this is fixed.
+## Fix
+
+The whole-circuit decks (convert, wake, residue) set `option xmu=0.4`, which damps trapezoidal
+integration slightly. The same 2-conversion run then took d7 = 0 and converted both samples
+without a runaway, and so did a run with Gear integration (`method=gear`), which took twice as
+long. The circuit was not changed for this.
+
+A comparator whose evaluation ends 7 to 9 ns after the edge, before the release, was tried as
+well. In the whole circuit it made more runaways, not fewer, and it was dropped.
