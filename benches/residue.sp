@@ -15,8 +15,8 @@ option klu
 * the analog truncation error is held at the usual 7 instead
 option xtrtol=7
 * Trapezoidal steps of 1 to 2 ns ring on the latched comparators when the sampler releases
-* their inputs, and one such step flipped a latched decision. A little damping stops it.
-option xmu=0.4
+* their inputs, and one such step flipped a latched decision. Gear integration does not ring.
+option method=gear
 tran 2n 16.7u 0 5n
 linearize v(xdut.outp) v(xdut.outn)
 wrdata residue.txt v(xdut.outp) v(xdut.outn)

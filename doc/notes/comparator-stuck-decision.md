@@ -27,10 +27,15 @@ flip on a few tens of millivolts, and the SR latch simply followed the wrong P a
 
 ## Fix
 
-The whole-circuit decks (convert, wake, residue) set `option xmu=0.4`, which damps trapezoidal
-integration slightly. The same 2-conversion run then took d7 = 0 and converted both samples
-without a runaway, and so did a run with Gear integration (`method=gear`), which took twice as
-long. The circuit was not changed for this.
+The whole-circuit decks (convert, wake, residue) integrate with Gear's method (`method=gear`),
+which does not ring. The circuit was not changed for this.
 
-A comparator whose evaluation ends 7 to 9 ns after the edge, before the release, was tried as
-well. In the whole circuit it made more runaways, not fewer, and it was dropped.
+A slightly damped trapezoidal rule (`xmu=0.4`) was tried first. It cured the 2-conversion run and
+the 24-conversion convert bench at typical (0.135 LSB on the sine samples, 0.52 LSB on the
+held-out staircase levels, 4.6 mV of common-mode spread), but at slow_cold and fast_hot a few
+conversions still ran away (43.9 and 30.6 LSB, 223 and 275 mV). With Gear's method the first ten
+conversions of the same staircase at both corners ran without a runaway, where the damped runs
+had run away in conversions 3, 4 and 5. Gear's method takes about twice as long.
+
+A comparator whose evaluation ends 7 to 9 ns after the edge, before the release, was tried too,
+with the undamped trapezoidal rule. It ran away in more conversions, not fewer, and was dropped.
