@@ -10,6 +10,10 @@ fercal wake: power-down current, then the first good conversion after release
 vinp_src inp_src 0 0.55
 vinn_src inn_src 0 0.25
 
+* The operating point leaves the comparators' SR latches at their metastable point, where their
+* NAND gates draw 90 uA at fast_hot, and Gear integration never moves them off it. Start them set.
+.ic v(cmp_hi)=0 v(cmp_lo)=0
+
 .save v(avdd) i(vavdd) i(vrefp) i(vcmo) i(vrefn) i(vthh) i(vthl)
 
 .control
