@@ -62,29 +62,35 @@ d1 to d12 of every frame.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 3a40304 (24 minutes on 8 cores,
+The figures below come from `.ci/run` on a clean clone of commit a8b7658 (46 minutes on 8 cores,
 verdict SIGNOFF OPEN), all on the schematic: no layout is drawn yet, so nothing is extracted, and
 no model exists yet. A figure that misses its limit is listed in `signoff/pending`.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Sine samples, coefficients trained on the staircase (convert_typ) | 1.0 LSB | 1.306 | | | missed |
-| Staircase levels held out of the training (convert_corners) | 1.0 LSB | 0.900 | 22.2 | 5.70 | missed |
-| Residue common-mode spread over 11 cycles (own figure) | 20 mV budget | 1.3 | 103 | 96 | missed in one runaway conversion at each |
-| Residue fit, cubic, referred to the stage input (residue_fit) | 0.3 LSB | 0.508 | 1.145 | 0.237 | missed |
+| Sine samples, coefficients trained on the staircase (convert_typ) | 1.0 LSB | 0.098 | | | met |
+| Staircase levels held out of the training (convert_corners) | 1.0 LSB | 0.250 | 0.578 | 0.113 | met |
+| Residue common-mode spread over 11 cycles (own figure) | 20 mV budget | 4.4 | 26.9 | 4.9 | over budget at slow_cold |
+| Residue fit, cubic, referred to the stage input (residue_fit) | 0.3 LSB | 0.050 | 0.302 | 0.012 | missed at slow_cold |
 | Wake to first good raw code (wake_time) | 2 us | 1.417 | 1.417 | 1.417 | met |
 | Comparator offset sigma, 30 samples (comparator_offset) | 20 mV | 8.24 | | | met |
-| Amplifier loop phase margin (amp_phase_margin) | 50 deg | 92.1 | 92.1 | 92.7 | met |
-| CMFB loop phase margin (cmfb_phase_margin) | 50 deg | 93.9 | 95.9 | 93.9 | met |
-| Analog power at 1 MS/s (analog_power) | 0.8 mW | 0.541 | 0.344 | 0.735 | met |
+| Amplifier loop phase margin (amp_phase_margin) | 50 deg | 92.1 | 92.3 | 92.6 | met |
+| CMFB loop phase margin (cmfb_phase_margin) | 50 deg | 94.2 | 96.0 | 94.2 | met |
+| Analog power at 1 MS/s (analog_power) | 0.8 mW | 0.540 | 0.339 | 0.730 | met |
 | Analog power-down current (powerdown_current) | 2 uA | | | 0.095 | met |
 | The same with DVDD at 1.62 V (powerdown_current_split) | 2 uA | | | 0.095 | met |
-| Bias within 1% after enable or supply ramp (bias_startup) | 0.5 us | 0.173 | 0.315 | 0.120 | met |
+| Bias within 1% after enable or supply ramp (bias_startup) | 0.5 us | 0.208 | 0.367 | 0.138 | met |
 | Worst sampler switch on-resistance (switch_resistance) | 1.5 kOhm | 0.356 | 1.020 | 0.428 | met |
 
-The SNDR, the model's agreement and the logic's rows are not measured, because the model, the
-correction filter and the flow are not built yet. One converted sample takes 30 to 40 s of ngspice at
-typical.
+The amplifier's loop has a unity-gain frequency of 26.8 MHz and a loop gain of 36.6 dB at
+typical, 23.7 MHz and 38.1 dB at slow_cold, and 29.1 MHz and 33.4 dB at fast_hot. The SNDR, the
+model's agreement and the logic's rows are not measured, because the model, the correction filter
+and the flow are not built yet.
+
+The whole-circuit decks integrate with Gear's method, because the trapezoidal rule's ringing
+flipped latched comparator decisions now and then (see the note on comparators that keep their
+last decision). One converted sample then takes about 80 s of ngspice at typical, and CI takes
+46 minutes on 8 cores, over its aim of 30.
 
 ## Set-up
 
