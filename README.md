@@ -89,8 +89,8 @@ and the flow are not built yet.
 
 The whole-circuit decks integrate with Gear's method, because the trapezoidal rule's ringing
 flipped latched comparator decisions now and then (see the note on comparators that keep their
-last decision). One converted sample then takes about 80 s of ngspice at typical, and CI takes
-46 minutes on 8 cores, over its aim of 30.
+last decision). One converted sample then takes about 80 s of ngspice at typical (a 2-conversion `signoff sim`
+run beside three others), and CI takes 46 minutes on 8 cores, over its aim of 30.
 
 ## Set-up
 
