@@ -3,18 +3,20 @@ fercal wake: power-down current, then the first good conversion after release
 .param t_release=1u
 .include $ROOT/benches/fercal_tb.inc
 
-* steady input at x = 0.5. Its residue sits midway between the thresholds for the first cycles at
-* any stage gain from 1.85 to 2, so decisions of a settled converter do not flip from one
-* conversion to the next. At x = 0.3 cycle 3 landed 3 mV from a threshold at slow_cold, and the
-* nominal-weight codes of settled conversions then differed by more than 2 LSB.
-vinp_src inp_src 0 0.55
-vinn_src inn_src 0 0.25
+* Steady input at x = 0.5, and at -0.5 in a row of its own. Its residue sits midway between the
+* thresholds for the first cycles at any stage gain from 1.85 to 2, so decisions of a settled
+* converter do not flip from one conversion to the next. At x = 0.3 cycle 3 landed 3 mV from a
+* threshold at slow_cold, and the nominal-weight codes of settled conversions then differed by
+* more than 2 LSB.
+.param wake_input=0.5
+vinp_src inp_src 0 {0.40 + 0.30*wake_input}
+vinn_src inn_src 0 {0.40 - 0.30*wake_input}
 
 * The operating point leaves the comparators' SR latches at their metastable point, where their
 * NAND gates draw 90 uA at fast_hot, and Gear integration never moves them off it. Start them set.
 .ic v(cmp_hi)=0 v(cmp_lo)=0
 
-.save v(avdd) i(vavdd) i(vrefp) i(vcmo) i(vrefn) i(vthh) i(vthl)
+.save v(xdut.vbp) v(xdut.vbn) v(avdd) i(vavdd) i(vrefp) i(vcmo) i(vrefn) i(vthh) i(vthl)
 
 .control
 set num_threads=1
@@ -33,7 +35,9 @@ meas tran pd_current avg i_analog from=0.6u to=0.95u
 let pd_current_ua = pd_current*1e6
 echo "pd_current_ua = $&pd_current_ua"
 
-* release time for the post-processing
+* release time and bias lines for the post-processing
 echo "release_ns = 1000.0" > wake.txt
+linearize v(xdut.vbp) v(xdut.vbn)
+wrdata bias.txt v(xdut.vbp) v(xdut.vbn)
 .endc
 .end

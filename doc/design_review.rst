@@ -75,3 +75,108 @@ The readings also checked held charge over one low half at 105 C, inputs beyond 
 comparator metastability, capacitor mismatch between the two sets, the truncation left after 12
 decisions at a stage gain of 1.89, the serial port's bandwidth and the CPU time of CI, and found no
 fault there.
+
+Review of the first circuit
+===========================
+
+The first circuit that converted (commit ad91507) was read against its netlists and its CI run,
+and the plan was read a second time. The table gives each finding, what was done and the run that
+shows it. Findings R8 to R13 come from the circuit, P1 to P4 from the second reading of the plan.
+The circuit review also found the first-cycle threshold, the drift of the NMOS gates and the
+phases from routed logic, which are the same as P1, P2 and P4 and are given there. Where a row says
+that something was not run, it was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - Finding
+     - Failing case
+     - What was done
+     - Run
+   * - R8
+     - One coefficient set serves three transfers, but the separate cubic fits of the first cycle
+       and of sets A and B gave beta 0.4993, 0.4973 and 0.4975 at typ. A beta difference of 0.002
+       is 1 LSB at the input.
+     - The cause was the amplifier's settling: Cc of 0.15 pF passed only 14% of the summing-node
+       signal to the NMOS gate, and the loop settled with a 9 ns time constant. Cc is now 0.5 pF
+       and each CMFB capacitor 0.3 pF. The residue bench prints beta for each group and the
+       residual of one cubic fitted to all cycles together, which is a project row
+       (``residue_joint_fit``, at most 0.3 LSB, extracted stage). The other candidates (common-mode
+       drift, sub-DAC reference settling, kickback at the first sampling instant) were not run one
+       by one, because the groups agreed once the settling was mended.
+     - The residue records of the clean-clone CI run of a8b7658, fitted again: beta 0.49989,
+       0.49961 and 0.49962 at typ and 0.49979, 0.49846 and 0.49867 at slow_cold; joint fit 0.053,
+       0.245 and 0.014 LSB at typ, slow_cold and fast_hot.
+   * - R9
+     - The separate fits left 1.14, 0.74 and 0.83 LSB at slow_cold against 0.3.
+     - The larger Cc (R8) brought the first cycle to 0.302 LSB and the sets to 0.168 and 0.175
+       LSB. The device that limits the first cycle at the swing ends was not found yet.
+     - ``residue_fit`` stays in signoff/pending with its three recorded attempts.
+   * - R10
+     - Comparator decisions fell back: a latched decision flipped later in the same low half.
+     - The whole-circuit decks integrate with Gear's method. With the comparators' internal nodes
+       saved, each flip happened within one long time step with no input change, and the same
+       short run that failed with the usual settings (``xtrtol=7``, 5 ns step ceiling) converted
+       right with the default ``xtrtol`` and a 0.1 ns ceiling, so these flips are the simulator's.
+       The run was made on the sampler with local phases (P4), not on the conversions of ad91507.
+     - Three conversions at typ on branch ``phases`` (doc/notes/sampler-local-phases.md).
+   * - R11
+     - The wake time counts whole conversions and shows no margin, and only x = 0.5 was run.
+     - The wake bench prints the first conversion's raw-code error (``first_error_lsb``) and the
+       largest bias-line error at its sampling instant (``bias_error_mv``), and a project row runs
+       it at x = -0.5 (``wake_time_negative_input``).
+     - ``wake`` at every corner in CI.
+   * - R12
+     - Inputs between the staircase levels, near both ends and 5% beyond full scale were not run
+       by any bench, and the review found a runaway near negative full scale and a code that
+       folded back beyond full scale.
+     - Not built yet. The rows for in-range error within 1 LSB and for clipping beyond full scale
+       are listed in signoff/pending.
+     - None yet.
+   * - R13
+     - KLU breaks .noise, and every simulation runs with KLU.
+     - Nothing uses .noise yet. The noise bench of the model must run with the sparse solver and
+       fail on a zero figure.
+     - Listed with the model in signoff/pending.
+   * - P1
+     - In clock 0 the comparators see the input at 0.40 V while their thresholds were set at the
+       residue common mode, so the first-cycle threshold shrinks at slow_cold, and with offset it
+       could leave the 0 to 300 mV band that the first cycle allows.
+     - ``comp_offset`` finds the thresholds of both comparators at both common modes in each of
+       its 30 mismatch samples, and a project row (``first_cycle_threshold_margin``) needs 15 mV
+       between every first-cycle threshold and the nearer edge of 0 to 300 mV at every corner.
+       The smallest margin was 30.8 mV, so the thresholds were not moved to the input common
+       mode. The bench's own failure at fast_hot was its 50 ps time step, which put the found
+       threshold 1.3 mV high; it now runs at 10 ps.
+     - 30 samples at every corner before the stage was drawn: margins 49.3, 30.8 and 47.8 mV at
+       typ, slow_cold and fast_hot (``signoff run --only spec`` on a private copy of the
+       configuration), and ``comp_offset`` in CI.
+   * - P2
+     - The NMOS gates were set only at wake and then floated, so leakage over a long run of
+       conversions would move them.
+     - The sequencer refreshes the gates from VBN in the high half of every clock 0, while the
+       amplifier is held in reset. With the gates started 99.8 mV above VBN and no refresh at
+       wake, one clock-0 refresh left them 0.6 mV from VBN, but VBN itself was pulled 29 mV up by
+       the charge of the gate capacitors, and the first residue moved by 0.43 mV (x = 0.9). The
+       next conversion's refresh takes the rest. Each refresh leaves about 56 uV rms of kT/C on a
+       gate (1.3 pF), a fixed offset for the rest of that conversion. This is an estimate, and it
+       enters the model's noise, which is not built yet.
+     - ``signoff sim signoff/fercal_stage.toml stage_settle --corner typ --at gn_start=0.711,0.811
+       --at awake=1`` on the extracted stage.
+   * - P3
+     - A cubic model of the residue would leave out exactly the error that the correction
+       filter cannot remove, and report about 59 dB where the circuit gives about 52.
+     - The model is not built yet. Its residue must come from a table or a higher-order fit of a
+       dense transistor sweep with a fitting error of at most 0.1 mV rms, which is written into
+       the model's entry in signoff/pending.
+     - None yet.
+   * - P4
+     - The sampler's phases are gated from the clock in the logic, so the order of the switch
+       events at an edge rests on skew between routed outputs.
+     - The fix was built on branch ``phases``: the logic sends registered state bits and the
+       sampler forms every phase from one clock with break-before-make at both edges. In the
+       whole circuit the comparator latches then flipped in long time steps at the sampler's own
+       edges (R10). With fine steps the same runs converted right, but at three times the run
+       time. It is not in the converter, and the case stays open in signoff/pending.
+     - doc/notes/sampler-local-phases.md.

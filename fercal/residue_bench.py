@@ -94,14 +94,23 @@ def main():
             raise ValueError(f"{record.decisions.shape[0]} conversions, expected {levels.size}")
         times_ns, residue_v = read_record(folder / "residue.txt")
         groups = cycle_points(levels, record.decisions, times_ns, residue_v)
+        scales = (INPUT_FULL_SCALE_V, RESIDUE_FULL_SCALE_V, RESIDUE_FULL_SCALE_V)
         results = {}
         for name, (stage_in, stage_out, decisions), scale in zip(
-                ("first", "set_a", "set_b"), groups,
-                (INPUT_FULL_SCALE_V, RESIDUE_FULL_SCALE_V, RESIDUE_FULL_SCALE_V)):
+                ("first", "set_a", "set_b"), groups, scales):
             coefficients, rms_lsb = fit_residue(stage_in, stage_out, decisions, scale)
             results[name] = rms_lsb
             print(f"fit_{name}_lsb = {rms_lsb:.4f}")
             print(f"alpha1_{name} = {coefficients.alpha1:.5f}")
+            print(f"beta_{name} = {coefficients.beta:.5f}")
+
+        # one cubic for every cycle, as the correction filter has it
+        joint = [np.concatenate(parts) for parts in zip(*groups)]
+        joint_scale = np.concatenate([np.full(len(group[0]), scale)
+                                      for group, scale in zip(groups, scales)])
+        coefficients, joint_lsb = fit_residue(*joint, joint_scale)
+        print(f"fit_joint_lsb = {joint_lsb:.4f}")
+        print(f"beta_joint = {coefficients.beta:.5f}")
     except ValueError as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1

@@ -29,3 +29,27 @@ def wake_time_us(end_ns, codes, release_ns, tolerance_lsb=2):
     if first >= codes.size - 1:
         raise ValueError("no conversion before the last one settles")
     return float(end_ns[first] - release_ns) / 1000.0
+
+
+def first_error_lsb(x):
+    """Error of the first conversion against the last, in LSB of the nominal-weight code."""
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size < 2 or not np.all(np.isfinite(x)):
+        raise ValueError("need two finite conversions at least")
+    return float((x[0] - x[-1]) * 512)
+
+
+def bias_error_mv(times_ns, values_v, instant_ns):
+    """Largest distance of any bias line at instant_ns from its value at the end of the record."""
+    times_ns = np.asarray(times_ns, dtype=float)
+    values_v = np.asarray(values_v, dtype=float)
+    if values_v.ndim != 2 or values_v.shape[0] != times_ns.size or times_ns.size < 2:
+        raise ValueError("bias record must be one row per time point")
+    if not (np.all(np.isfinite(times_ns)) and np.all(np.isfinite(values_v))):
+        raise ValueError("NaN or infinity in the bias record")
+    if np.any(np.diff(times_ns) <= 0):
+        raise ValueError("bias record times must increase")
+    if not times_ns[0] <= instant_ns <= times_ns[-1]:
+        raise ValueError(f"sampling instant {instant_ns} ns lies outside the bias record")
+    at_instant = np.array([np.interp(instant_ns, times_ns, column) for column in values_v.T])
+    return float(np.max(np.abs(at_instant - values_v[-1])) * 1000)

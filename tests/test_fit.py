@@ -61,3 +61,32 @@ def drop_one_with_decision(value):
 def test_thin_or_garbled_points_raise(points):
     with pytest.raises(ValueError):
         fit_residue(*points, 0.3)
+
+
+def test_joint_fit_pools_groups_of_different_scale():
+    first = bench(0.6)
+    later = bench(0.3)
+    points = [np.concatenate([a, b]) for a, b in zip(first, later)]
+    scale = np.concatenate([np.full(first[0].size, 0.6), np.full(later[0].size, 0.3)])
+    coefficients, rms_lsb = fit_residue(*points, scale)
+    assert coefficients.as_array() == pytest.approx(TRUTH.as_array(), abs=1e-9)
+    assert rms_lsb < 1e-6
+
+
+def test_joint_fit_of_two_sub_dac_steps_leaves_half_their_difference():
+    delta = 0.002
+    one = bench(0.3)
+    other = bench(0.3)
+    shifted = other[0] + delta * (other[2] - 1) * 0.3
+    points = [np.concatenate([one[0], shifted]), np.concatenate([one[1], other[1]]),
+              np.concatenate([one[2], other[2]])]
+    coefficients, rms_lsb = fit_residue(*points, 0.3)
+    assert coefficients.beta == pytest.approx(TRUTH.beta + delta / 2, abs=1e-9)
+    assert rms_lsb == pytest.approx(delta / 2 * np.sqrt(2 / 3) * 0.3 / LSB_V, rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [np.full(59, 0.3), np.full((2, 60), 0.3), np.full(60, -0.3),
+                                   np.where(np.arange(60) == 7, np.nan, 0.3)])
+def test_bad_per_point_scale_is_refused(scale):
+    with pytest.raises(ValueError):
+        fit_residue(*bench(0.3), scale)

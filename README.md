@@ -60,6 +60,17 @@ wake count of clocks (a register, 3 by default), and then runs 12-clock frames u
 again. It registers the comparator latches on the rising edge and gives out the raw decisions
 d1 to d12 of every frame.
 
+## Layout
+
+The residue stage (amplifier, CMFB, clamps and the 32-unit capacitor array) is drawn by one Magic
+Tcl script from the kit's device generators, with the matched halves interleaved and the array in
+a common centroid inside a ring of dummies (doc/layout.md). The sign-off checks it for DRC and LVS
+in signoff/fercal_stage.toml, and every bench of signoff/fercal.toml that holds the stage
+simulates its extracted netlist (capacitance only). The sampler, the comparators and the bias are
+not drawn yet and keep their estimated wire loads (cells/fercal_wires.spice).
+
+![fercal_stage layout](doc/fercal_stage_layout.png)
+
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of commit a8b7658 (46 minutes on 8 cores,
@@ -101,22 +112,34 @@ Two commands cover the normal work:
 | `make typ` | Converts the staircase and the sine samples with the whole circuit at the typical corner, and writes the raw decisions of every conversion to `build/signoff/fercal.sim.convert/spec/convert/typ/decisions.txt`. |
 | `make test` | Runs the unit tests (pytest) and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
-Other targets: `make corners` runs the convert bench at every corner, `make mc` runs 30 comparator
-mismatch samples, `make rtl` builds the sequencer for ngspice, and `make stimulus` regenerates the
-generated bench files (the convert input and the switch deck). `make layout`, `make extract`, `make model`, `make sndr` and
-`make datasheet` stop with an error, because those parts are not built yet (see below).
+Both install numpy and pytest first if Python lacks them. Other targets:
+
+| Command | What it does |
+|---|---|
+| `make corners` | The convert bench at every corner. |
+| `make mc` | Comparator and capacitor-set mismatch, 30 fixed-seed samples each. |
+| `make layout` | Draws the residue stage with Magic (build/layout/fercal_stage.gds). |
+| `make layout-picture` | Redraws doc/fercal_stage_layout.png from that GDS. |
+| `make extract` | DRC, LVS, extraction and the extracted stage's bench (signoff/fercal_stage.toml). |
+| `make crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges, once and outside CI, into doc/crossings.md. |
+| `make rtl` | Builds the sequencer for ngspice. |
+| `make stimulus` | Regenerates the generated bench files (the convert input and the switch deck). |
+
+`make model`, `make sndr` and `make datasheet` stop with an error, because those parts are not
+built yet (see below).
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on these machines, together with
-ngspice 45 with its Icarus bridge (d_cosim, ivlng), Icarus Verilog, GNU make, and Python 3 with
-numpy and pytest. The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off.
+ngspice 45 with its Icarus bridge (d_cosim, ivlng), Icarus Verilog, Magic, netgen and KLayout
+(which the sign-off runs for DRC, LVS and extraction), GNU make, and Python 3 with numpy and
+pytest. The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Not built yet
 
 `signoff/pending` lists every row that is not met yet, with its best figure, and every part of the
-specification that is not built yet: the drawn and extracted stage, the real-number model and its
-agreement with the transistors, the correction filter with its LMS engine, test mode and registers,
-the OpenROAD flow of the logic, the SNDR on the model, the datasheet, and three of the four planted
-faults.
+specification that is not built yet: the real-number model and its agreement with the
+transistors, the correction filter with its LMS engine, test mode and registers, the OpenROAD flow
+of the logic, the SNDR on the model, the datasheet, and two of the four planted faults. It also
+lists the checks of the design review that are not built yet (doc/design_review.rst).
