@@ -1,4 +1,4 @@
-* fercal estimated wire loads inside the residue stage, for benches that rebuild it from its parts
+* fercal estimated wire loads inside the residue stage, wherever its schematic is simulated
 .subckt fercal_stage_wires VSS SUMP SUMN OUTP OUTN
 + CSAP CFAP CSAN CFAN CSBP CFBP CSBN CFBN
 * bottom plates: 5% of 1 pF for the MIM bottom plate, which the kit's model leaves out

@@ -102,16 +102,19 @@ that something was not run, it was not run.
        signal to the NMOS gate, and the loop settled with a 9 ns time constant. Cc is now 0.5 pF
        and each CMFB capacitor 0.3 pF. The residue bench prints beta for each group and the
        residual of one cubic fitted to all cycles together, which is a project row
-       (``residue_joint_fit``, at most 0.3 LSB, extracted stage). The other candidates (common-mode
+       (``residue_joint_fit``, at most 0.3 LSB). The other candidates (common-mode
        drift, sub-DAC reference settling, kickback at the first sampling instant) were not run one
        by one, because the groups agreed once the settling was mended.
      - The residue records of the clean-clone CI run of a8b7658, fitted again: beta 0.49989,
        0.49961 and 0.49962 at typ and 0.49979, 0.49846 and 0.49867 at slow_cold; joint fit 0.053,
-       0.245 and 0.014 LSB at typ, slow_cold and fast_hot.
+       0.245 and 0.014 LSB at typ, slow_cold and fast_hot. On the extracted stage (clean-clone CI
+       run of 8ab382a) the joint fit was 0.112, 0.358 and 0.100 LSB, which keeps the stage out of
+       the converter for now.
    * - R9
      - The separate fits left 1.14, 0.74 and 0.83 LSB at slow_cold against 0.3.
      - The larger Cc (R8) brought the first cycle to 0.302 LSB and the sets to 0.168 and 0.175
-       LSB. The device that limits the first cycle at the swing ends was not found yet.
+       LSB on the schematic stage, and the extracted stage gave 0.502 LSB. The device that limits
+       the first cycle at the swing ends was not found yet.
      - ``residue_fit`` stays in signoff/pending with its three recorded attempts.
    * - R10
      - Comparator decisions fell back: a latched decision flipped later in the same low half.

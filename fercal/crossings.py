@@ -148,12 +148,13 @@ def limit_text(row):
     return text
 
 
-def bench_rows(rows, bench):
+def bench_rows(rows, bench, signoff_names):
+    """Rows of one bench that bind at every sign-off corner, so at the crossings too."""
     return [row for row in rows if row["figure"].split(".")[0] == bench
-            and not row.get("stretch") and "corners" not in row]
+            and not row.get("stretch") and set(row.get("corners", signoff_names)) >= signoff_names]
 
 
-def collect(rows, crossings, runs, bench):
+def collect(rows, crossings, runs, bench, signoff_names):
     """Every row of one bench at every crossing, from the run folder under runs/bench."""
     folder = Path(runs) / bench / "spec"
     values = read_values(folder / "values.csv") if (folder / "values.csv").is_file() else {}
@@ -163,7 +164,7 @@ def collect(rows, crossings, runs, bench):
     for crossing in crossings:
         log = run_log(folder / bench / crossing)
         printed = printed_figures(log) if log else {}
-        for row in bench_rows(rows, bench):
+        for row in bench_rows(rows, bench, set(signoff_names)):
             figure = row["figure"].split(".", 1)[1]
             if "samples" in row:
                 value, netlist = printed.get(figure), "run log"
@@ -290,9 +291,9 @@ def write_document(path, corners, signoff_corners, results_by_bench, statuses, f
         "against the row's limit, and the Source column gives the netlist that signoff "
         "recorded with them. Where any crossing of a bench failed, signoff writes no values, "
         "and the other crossings' figures are read from their own run logs (Source: run log). "
-        "The comparator is run without mismatch (--samples 0), so its "
-        "row, a sigma over mismatch samples, is not judged here. Its nominal offset is shown, and "
-        "a run that prints no offset is a miss because the comparator did not decide.",
+        "Rows over mismatch samples are not judged here, because the crossings run without "
+        "mismatch (the comparator with --samples 0). Their nominal figure is shown, and a run "
+        "that prints none is a miss because the bench did not finish.",
     ]
     for bench in benches:
         seen = []
@@ -307,7 +308,7 @@ def write_document(path, corners, signoff_corners, results_by_bench, statuses, f
                      *result_table(group)]
             if "samples" in row and printed.get(bench):
                 text += ["", f"Everything that {bench} printed without mismatch:", "",
-                         *printed[bench]]
+                         *printed.pop(bench)]
 
     text += ["", "## Misses", ""]
     if misses:
@@ -343,7 +344,9 @@ def main(argv):
         corners, rows, signoff_corners = load_config(config, ".")
         crossings = [corner["name"] for corner in corners]
         statuses = {bench: read_status(runs / f"{bench}.status") for bench in benches}
-        results = {bench: collect(rows, crossings, runs, bench) for bench in benches}
+        signoff_names = {corner["name"] for corner in signoff_corners}
+        results = {bench: collect(rows, crossings, runs, bench, signoff_names)
+                   for bench in benches}
         printed = {bench: printed_table(runs, bench, crossings) for bench in benches}
     except (ValueError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)

@@ -6,6 +6,7 @@ import pytest
 from fercal import crossings
 
 CASES = Path(__file__).parent / "cases"
+SIGNOFF = {"typ", "slow"}
 
 
 def make_runs(folder, values="crossings_values.csv"):
@@ -20,14 +21,14 @@ def make_runs(folder, values="crossings_values.csv"):
 def test_rows_of_includes_add_up():
     corners, rows, signoff_corners = crossings.load_config("crossings_config.toml", CASES)
     assert [corner["name"] for corner in corners] == ["x_cold", "x_hot"]
-    assert [corner["name"] for corner in signoff_corners] == ["typ"]
+    assert [corner["name"] for corner in signoff_corners] == ["typ", "slow"]
     assert sorted(row["name"] for row in rows) == [
         "amp_phase_margin", "analog_power", "comparator_offset", "switch_resistance"]
 
 
 def test_known_answer(tmp_path):
     _, rows, _ = crossings.load_config("crossings_config.toml", CASES)
-    results = crossings.collect(rows, ["x_cold", "x_hot"], make_runs(tmp_path), "switches")
+    results = crossings.collect(rows, ["x_cold", "x_hot"], make_runs(tmp_path), "switches", SIGNOFF)
     assert [(r.row["name"], r.crossing, r.value, r.status) for r in results] == [
         ("switch_resistance", "x_cold", 0.280888, "met"),
         ("switch_resistance", "x_hot", 1.7125, "missed"),
@@ -37,7 +38,7 @@ def test_known_answer(tmp_path):
 def test_crossing_without_a_value_is_a_miss(tmp_path):
     _, rows, _ = crossings.load_config("crossings_config.toml", CASES)
     results = crossings.collect(rows, ["x_cold", "x_other", "x_none"], make_runs(tmp_path),
-                                "switches")
+                                "switches", SIGNOFF)
     assert [result.status for result in results] == ["met", "no figure", "no figure"]
     assert results[1].note == "ngspice had not finished after 30 minutes; see its run.log"
     assert results[2].note == "no log of the run"
@@ -51,7 +52,7 @@ def test_sampled_row_is_shown_or_fails_with_the_bench_error(tmp_path):
     hot.mkdir(parents=True)
     (cold / "run.log").write_text("offset_mv = 3.25\ndecision_ns = 0.4\n")
     shutil.copy(CASES / "crossings_comp_offset.log", hot / "run.log")
-    results = crossings.collect(rows, ["x_cold", "x_hot"], tmp_path, "comp_offset")
+    results = crossings.collect(rows, ["x_cold", "x_hot"], tmp_path, "comp_offset", SIGNOFF)
     assert [(r.value, r.status) for r in results] == [(3.25, "shown"), (None, "no figure")]
     assert results[1].note == "error: no flip within the evaluation at 1 mV overdrive"
 
@@ -62,7 +63,7 @@ def test_figures_come_from_the_run_logs_without_values(tmp_path):
     hot = runs / "switches" / "spec" / "switches" / "x_hot"
     hot.mkdir(parents=True)
     (hot / "run.log").write_text("rmax_apt = 0.27\nron_max_kohm = 0.52\n")
-    results = crossings.collect(rows, ["x_hot"], runs, "switches")
+    results = crossings.collect(rows, ["x_hot"], runs, "switches", SIGNOFF)
     assert [(r.value, r.status, r.netlist) for r in results] == [(0.52, "met", "run log")]
 
 

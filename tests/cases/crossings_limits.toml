@@ -4,6 +4,14 @@ process = "tt"
 vdd = 1.8
 temp = 27
 
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
+
 [[spec]]
 name = "amp_phase_margin"
 figure = "loops.amp_pm_deg"

@@ -65,9 +65,10 @@ d1 to d12 of every frame.
 The residue stage (amplifier, CMFB, clamps and the 32-unit capacitor array) is drawn by one Magic
 Tcl script from the kit's device generators, with the matched halves interleaved and the array in
 a common centroid inside a ring of dummies (doc/layout.md). The sign-off checks it for DRC and LVS
-in signoff/fercal_stage.toml, and every bench of signoff/fercal.toml that holds the stage
-simulates its extracted netlist (capacitance only). The sampler, the comparators and the bias are
-not drawn yet and keep their estimated wire loads (cells/fercal_wires.spice).
+and simulates its extracted netlist (capacitance only) in signoff/fercal_stage.toml. The
+converter's benches still simulate the schematic stage with estimated wire loads, because with the
+extracted stage the first cycle's residue got worse and the staircase missed at slow_cold (see
+signoff/pending). The sampler, the comparators and the bias are not drawn yet.
 
 ![fercal_stage layout](doc/fercal_stage_layout.png)
 

@@ -20,7 +20,7 @@ Every crossing keeps the passives that the sign-off gives its process, except ss
 
 ## Results
 
-Values are the figures that signoff recorded in each bench's spec/values.csv, judged against the row's limit, and the Source column gives the netlist that signoff recorded with them. Where any crossing of a bench failed, signoff writes no values, and the other crossings' figures are read from their own run logs (Source: run log). The comparator is run without mismatch (--samples 0), so its row, a sigma over mismatch samples, is not judged here. Its nominal offset is shown, and a run that prints no offset is a miss because the comparator did not decide.
+Values are the figures that signoff recorded in each bench's spec/values.csv, judged against the row's limit, and the Source column gives the netlist that signoff recorded with them. Where any crossing of a bench failed, signoff writes no values, and the other crossings' figures are read from their own run logs (Source: run log). Rows over mismatch samples are not judged here, because the crossings run without mismatch (the comparator with --samples 0). Their nominal figure is shown, and a run that prints none is a miss because the bench did not finish.
 
 ### Worst on-resistance of each sampler switch over its own signal range
 
@@ -39,6 +39,38 @@ Row switch_resistance, figure switches.ron_max_kohm, at most 1.5 kOhm.
 | ss_cold_passives_low | 0.284 kOhm | run log | met |
 | ff_hot_passives_high | 0.5039 kOhm | run log | met |
 
+### Margin of the hi and lo thresholds at the input common mode to the first cycle's redundancy window, 0 to 300 mV (schematic mismatch)
+
+Row first_cycle_threshold_margin, figure comp_offset.first_margin_mv, at least 15 mV, every one of 30 mismatch samples.
+
+| Crossing | Value | Source | Status |
+|---|---|---|---|
+| ss_cold_1v62 | 41.94 mV | run log | shown |
+| ss_cold_1v98 | 65.09 mV | run log | shown |
+| ff_hot_1v62 | 68.02 mV | run log | shown |
+| ff_hot_split | 73.58 mV | run log | shown |
+| ss_hot | 65.38 mV | run log | shown |
+| ff_cold | 65.67 mV | run log | shown |
+| tt_cold | 61.28 mV | run log | shown |
+| tt_hot | 68.02 mV | run log | shown |
+| ss_cold_passives_low | 57.18 mV | run log | shown |
+| ff_hot_passives_high | 71.53 mV | run log | shown |
+
+Everything that comp_offset printed without mismatch:
+
+| Crossing | offset_mv | lo_offset_mv | threshold_mv | threshold_vin_mv | lo_threshold_mv | lo_threshold_vin_mv | first_inner_mv | first_outer_mv | first_margin_mv | decision_ns | supply_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v62 | 0.04883 | -0.04883 | 75.05 | 41.94 | -75.05 | -41.94 | 41.94 | 41.94 | 41.94 | 2.06 | 2.855 |
+| ss_cold_1v98 | 0.04883 | -0.04883 | 75.05 | 65.09 | -75.05 | -65.09 | 65.09 | 65.09 | 65.09 | 0.95 | 3.792 |
+| ff_hot_1v62 | 0.04883 | -0.04883 | 75.05 | 68.02 | -75.05 | -68.02 | 68.02 | 68.02 | 68.02 | 0.95 | 3.563 |
+| ff_hot_split | 0.04883 | -0.04883 | 75.05 | 73.58 | -75.05 | -73.58 | 73.58 | 73.58 | 73.58 | 0.72 | 6.557 |
+| ss_hot | 0.04883 | -0.04883 | 75.05 | 65.38 | -75.05 | -65.38 | 65.38 | 65.38 | 65.38 | 1.08 | 3.817 |
+| ff_cold | 0.04883 | -0.04883 | 75.05 | 65.67 | -75.05 | -65.67 | 65.67 | 65.67 | 65.67 | 0.84 | 3.258 |
+| tt_cold | 0.04883 | -0.04883 | 75.05 | 61.28 | -75.05 | -61.28 | 61.28 | 61.28 | 61.28 | 1.04 | 3.297 |
+| tt_hot | 0.04883 | -0.04883 | 75.05 | 68.02 | -75.05 | -68.02 | 68.02 | 68.02 | 68.02 | 0.91 | 3.883 |
+| ss_cold_passives_low | 0.04883 | -0.04883 | 75.05 | 57.18 | -75.05 | -57.18 | 57.18 | 57.18 | 57.18 | 1.28 | 3.312 |
+| ff_hot_passives_high | 0.04883 | -0.04883 | 75.05 | 71.53 | -75.05 | -71.53 | 71.53 | 71.53 | 71.53 | 0.77 | 4.142 |
+
 ### Comparator offset sigma, untrimmed (schematic mismatch)
 
 Row comparator_offset, figure comp_offset.offset_mv, at most 20 mV, sigma of 30 mismatch samples.
@@ -55,21 +87,6 @@ Row comparator_offset, figure comp_offset.offset_mv, at most 20 mV, sigma of 30 
 | tt_hot | 0.04883 mV | run log | shown |
 | ss_cold_passives_low | 0.04883 mV | run log | shown |
 | ff_hot_passives_high | 0.04883 mV | run log | shown |
-
-Everything that comp_offset printed without mismatch:
-
-| Crossing | offset_mv | lo_offset_mv | threshold_mv | threshold_vin_mv | lo_threshold_mv | lo_threshold_vin_mv | first_inner_mv | first_outer_mv | first_margin_mv | decision_ns | supply_ua |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62 | 0.04883 | -0.04883 | 75.05 | 41.94 | -75.05 | -41.94 | 41.94 | 41.94 | 41.94 | 2.06 | 2.855 |
-| ss_cold_1v98 | 0.04883 | -0.04883 | 75.05 | 65.09 | -75.05 | -65.09 | 65.09 | 65.09 | 65.09 | 0.95 | 3.792 |
-| ff_hot_1v62 | 0.04883 | -0.04883 | 75.05 | 68.02 | -75.05 | -68.02 | 68.02 | 68.02 | 68.02 | 0.95 | 3.563 |
-| ff_hot_split | 0.04883 | -0.04883 | 75.05 | 73.58 | -75.05 | -73.58 | 73.58 | 73.58 | 73.58 | 0.72 | 6.557 |
-| ss_hot | 0.04883 | -0.04883 | 75.05 | 65.38 | -75.05 | -65.38 | 65.38 | 65.38 | 65.38 | 1.08 | 3.817 |
-| ff_cold | 0.04883 | -0.04883 | 75.05 | 65.67 | -75.05 | -65.67 | 65.67 | 65.67 | 65.67 | 0.84 | 3.258 |
-| tt_cold | 0.04883 | -0.04883 | 75.05 | 61.28 | -75.05 | -61.28 | 61.28 | 61.28 | 61.28 | 1.04 | 3.297 |
-| tt_hot | 0.04883 | -0.04883 | 75.05 | 68.02 | -75.05 | -68.02 | 68.02 | 68.02 | 68.02 | 0.91 | 3.883 |
-| ss_cold_passives_low | 0.04883 | -0.04883 | 75.05 | 57.18 | -75.05 | -57.18 | 57.18 | 57.18 | 57.18 | 1.28 | 3.312 |
-| ff_hot_passives_high | 0.04883 | -0.04883 | 75.05 | 71.53 | -75.05 | -71.53 | 71.53 | 71.53 | 71.53 | 0.77 | 4.142 |
 
 ### Residue amplifier loop phase margin in the amplify phase
 
