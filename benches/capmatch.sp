@@ -12,7 +12,6 @@ capmatch: gain of capacitor set A against set B, from sub-DAC steps on a zero sa
 .include $ROOT/benches/fercal_supplies.inc
 .include $ROOT/cells/fercal_tg.spice
 .include $ROOT/cells/fercal_wires.spice
-.include $ROOT/cells/fercal_stage_wires.spice
 .include $ROOT/cells/fercal_stage.spice
 .include $ROOT/cells/fercal_bias.spice
 
@@ -206,11 +205,9 @@ xrno outn vcmo rst rst_b avdd 0 fercal_tg w=8
 
 xstage avdd 0 sump sumn outp outn tap csap cfap tan csan cfan tbp csbp cfbp tbn csbn cfbn
 + vbn vcn vcp init en fercal_stage
-* estimated wire loads as in fercal_analog: the sampler's, and the stage's own while the
-* converter simulates the schematic stage
+* estimated wire loads as in fercal_analog, the stage's own among them
 xwire 0 sump sumn outp outn vbp tap csap cfap tan csan cfan tbp csbp cfbp tbn csbn cfbn
 + fercal_wires
-xstagewire 0 sump sumn outp outn csap cfap csan cfan csbp cfbp csbn cfbn fercal_stage_wires
 xbias avdd 0 en boost vbp vbn vcn vcp fercal_bias
 
 .save v(outp) v(outn)

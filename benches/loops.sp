@@ -46,13 +46,10 @@ ccmp_hi cmp_hi 0 5f
 ccmp_lo cmp_lo 0 5f
 xbias avdd 0 en boost vbp vbn vcn vcp fercal_bias
 
-* estimated wire loads: the sampler's, and the stage's own, since the stage here is the
-* schematic one and not the extracted layout
+* estimated wire loads
 .include $ROOT/cells/fercal_wires.spice
-.include $ROOT/cells/fercal_stage_wires.spice
 xwire 0 sump sumn outp outn vbp
 + tap csap cfap tan csan cfan tbp csbp cfbp tbn csbn cfbn fercal_wires
-xstagewire 0 sump sumn outp outn csap cfap csan cfan csbp cfbp csbn cfbn fercal_stage_wires
 
 * fercal_stage rebuilt from its parts, so the probes can sit between the amplifier
 * drains (ampp, ampn) and the rest of OUT with Ccm. Keep it in step with the cell.

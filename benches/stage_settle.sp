@@ -68,9 +68,9 @@ xstage avdd 0 sump sumn outp outn
 xchi avdd 0 cmpp cmpn vthh vthl cmp_clk cmp_hi hib fercal_comp
 xclo avdd 0 cmpp cmpn vthl vthh cmp_clk cmp_lo lob fercal_comp
 xbias avdd 0 en boost vbp vbn vcn vcp fercal_bias
-.include $ROOT/cells/fercal_wires.spice
+.include $ROOT/cells/fercal_sampler_wires.spice
 xwire 0 sump sumn outp outn vbp
-+ tap csap cfap tan csan cfan tbp csbp cfbp tbn csbn cfbn fercal_wires
++ tap csap cfap tan csan cfan tbp csbp cfbp tbn csbn cfbn fercal_sampler_wires
 
 .save v(outp) v(outn) v(vbn) v(xstage.gnp) v(xstage.gnn)
 

@@ -1,6 +1,5 @@
 * fercal analog top: sampler, stage, comparators and bias
 .include fercal_wires.spice
-.include fercal_stage_wires.spice
 .subckt fercal_analog AVDD VSS VINP VINN VREFP VCMO VREFN VTHH VTHL
 + a_top a_vin a_ref a_out a_fb a_sum a_hi a_mid a_lo
 + b_top b_out b_fb b_sum b_hi b_mid b_lo
@@ -15,8 +14,6 @@ XSTAGE AVDD VSS SUMP SUMN OUTP OUTN
 + VBN VCN VCP init en fercal_stage
 XWIRE VSS SUMP SUMN OUTP OUTN VBP
 + TAP CSAP CFAP TAN CSAN CFAN TBP CSBP CFBP TBN CSBN CFBN fercal_wires
-* the stage's own estimated loads, while the converter simulates the schematic stage
-XSTAGEWIRE VSS SUMP SUMN OUTP OUTN CSAP CFAP CSAN CFAN CSBP CFBP CSBN CFBN fercal_stage_wires
 XCHI AVDD VSS CMPP CMPN VTHH VTHL cmp_clk cmp_hi HIB fercal_comp
 XCLO AVDD VSS CMPP CMPN VTHL VTHH cmp_clk cmp_lo LOB fercal_comp
 XBIAS AVDD VSS en boost VBP VBN VCN VCP fercal_bias

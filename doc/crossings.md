@@ -139,40 +139,118 @@ Row bias_startup, figure bias_start.settle_us, at most 0.5 us.
 | ss_cold_passives_low | 0.2021 us | schematic | met |
 | ff_hot_passives_high | 0.2323 us | schematic | met |
 
+### Residual of one cubic fitted jointly to the first cycle and both sets, referred to the stage input, as the correction filter has it (extracted stage once it is in the converter)
+
+Row residue_joint_fit, figure residue.fit_joint_lsb, at most 0.3 LSB.
+
+| Crossing | Value | Source | Status |
+|---|---|---|---|
+| ss_cold_1v62 | 0.3584 LSB | configured | **missed** |
+| ss_cold_1v98 | 0.0702 LSB | configured | met |
+| ff_hot_1v62 | 0.2439 LSB | configured | met |
+| ff_hot_split | 0.0961 LSB | configured | met |
+| ss_hot | 0.6663 LSB | configured | **missed** |
+| ff_cold | 0.0928 LSB | configured | met |
+| tt_cold | 0.075 LSB | configured | met |
+| tt_hot | 0.3641 LSB | configured | **missed** |
+| ss_cold_passives_low | 0.082 LSB | configured | met |
+| ff_hot_passives_high | 0.3145 LSB | configured | **missed** |
+
+### Residual of a third-order fit of the residue transfer, referred to the stage input (extracted stage)
+
+Row residue_fit, figure residue.fit_rms_lsb, at most 0.3 LSB.
+
+| Crossing | Value | Source | Status |
+|---|---|---|---|
+| ss_cold_1v62 | 0.5016 LSB | configured | **missed** |
+| ss_cold_1v98 | 0.1015 LSB | configured | met |
+| ff_hot_1v62 | 0.2725 LSB | configured | met |
+| ff_hot_split | 0.1211 LSB | configured | met |
+| ss_hot | 0.9049 LSB | configured | **missed** |
+| ff_cold | 0.0994 LSB | configured | met |
+| tt_cold | 0.1057 LSB | configured | met |
+| tt_hot | 0.4225 LSB | configured | **missed** |
+| ss_cold_passives_low | 0.1294 LSB | configured | met |
+| ff_hot_passives_high | 0.4536 LSB | configured | **missed** |
+
 ## Misses
 
 - switch_resistance at ff_cold: none, no figure against at most 1.5 kOhm (ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/switches/spec/switches/ff_cold/run.log).
 - amp_phase_margin at ff_cold: none, no figure against at least 50 deg (error: the SUM search left OUT at 0.727187 and 0.687844 V, not 0.55 V).
 - cmfb_phase_margin at ff_cold: none, no figure against at least 50 deg (error: the SUM search left OUT at 0.727187 and 0.687844 V, not 0.55 V).
+- residue_joint_fit at ss_cold_1v62: 0.3584 LSB, missed against at most 0.3 LSB.
+- residue_fit at ss_cold_1v62: 0.5016 LSB, missed against at most 0.3 LSB.
+- residue_joint_fit at ss_hot: 0.6663 LSB, missed against at most 0.3 LSB.
+- residue_fit at ss_hot: 0.9049 LSB, missed against at most 0.3 LSB.
+- residue_joint_fit at tt_hot: 0.3641 LSB, missed against at most 0.3 LSB.
+- residue_fit at tt_hot: 0.4225 LSB, missed against at most 0.3 LSB.
+- residue_joint_fit at ff_hot_passives_high: 0.3145 LSB, missed against at most 0.3 LSB.
+- residue_fit at ff_hot_passives_high: 0.4536 LSB, missed against at most 0.3 LSB.
 
 ## Findings
 
+### Residue fit with a slow amplifier (residue_fit, residue_joint_fit)
+
+The residue bench ran on signoff's configured netlist, which was then the fercal_stage extracted
+by Magic. Its fit misses 0.3 LSB wherever the amplifier is slow, and the first cycle is the worst group in every run. The bias start-up bench prints the
+amplifier's current at each crossing, and the loop bench its unity-gain frequency:
+
+| Crossing | Amplifier current (uA) | Unity-gain frequency (MHz) | residue_fit (LSB) |
+|---|---|---|---|
+| ss_cold_1v98 | 153 | 31.6 | 0.10 |
+| tt_cold | 138 | 32.8 | 0.11 |
+| ff_cold | 160 | none | 0.10 |
+| ff_hot_split | 146 | 29.1 | 0.12 |
+| ff_hot_1v62 | 92 | 23.3 | 0.27 |
+| tt_hot | 106 | 22.3 | 0.42 |
+| ss_cold_1v62 | 82 | 23.7 | 0.50 |
+| ss_hot | 92 | 18.7 | 0.90 |
+| ss_cold_passives_low | 116 | 33.5 | 0.13 |
+| ff_hot_passives_high | 118 | 21.8 | 0.45 |
+
+Between 1.98 V and 1.62 V the amplifier's current falls by almost half at the same process and
+temperature, and from -40 C to 105 C the unity-gain frequency falls by a third at 1.8 V. We take
+the cause to be the resistor of the beta multiplier in fercal_bias. It is the triode NMOS XMR
+(0.42/3.4) with its gate on en_a, which sits at AVDD when the block is enabled, so its resistance
+rises as AVDD falls and as the mobility falls with temperature. The multiplier's current, and with
+it the amplifier's VBP replica and the current of fercal_amp, then follows the supply and the
+mobility instead of holding the stage's gm constant. Where the stage is slowest it has not settled
+by the end of the amplify phase. Note that ss_hot (1.8 V, 105 C) misses by more than the
+sign-off's slow_cold corner (ss_cold_1v62), and tt_hot and ff_hot_passives_high miss too, so the
+three sign-off corners do not cover the worst case of this row. At ff_hot_passives_high the high
+capacitors load the stage at the temperature where its current is lowest.
+
 ### No operating point at ff_cold (switch_resistance, amp_phase_margin, cmfb_phase_margin)
 
-At ff and -40 C the DC operating point is hard to find in every bench that holds fercal_bias, and
-in no other. In the switch bench every DC point needed dynamic gmin stepping, and at ff_cold each
-one took about five times as long as at ff and 105 C. The run was stopped at its 30 minutes after
-24 of its 40 sweeps, and the worst switch among those 24 was 0.096 kOhm. In the loop bench, 38 of
-the 46 operating points failed dynamic gmin, true gmin and source stepping, and 23 of them ended
-as transient operating points. Those are not DC solutions. The two halves of the symmetric stage
-came out 21 mV apart at SUM, and GNP sat about 70 mV below VBN, to which a 1e12 H inductor ties it
-at DC. The search for SUM therefore could not bring OUT to 0.55 V, and the bench printed no
+At ff and -40 C the two benches that solve many DC operating points could not finish. In the
+switch bench every DC point needed dynamic gmin stepping, and at ff_cold each one took about five
+times as long as at ff and 105 C. The run was stopped at its 30 minutes after 24 of its 40
+sweeps, and the worst switch among those 24 was 0.096 kOhm. In the loop bench, 38 of the 46
+operating points failed dynamic gmin, true gmin and source stepping, and 23 of them ended as
+transient operating points. Those are not DC solutions. The two halves of the symmetric stage
+came out 21 mV apart at SUM, and GNP sat about 70 mV below VBN, to which a 1e12 H inductor ties
+it at DC. The search for SUM therefore could not bring OUT to 0.55 V, and the bench printed no
 margin.
 
-The same bias block starts up within 0.143 us at ff_cold in the start-up bench, and the
-comparator bench, which has no bias block, ran normally there. We take the cause to be the DC
-solution of fercal_bias at ff and -40 C, most likely the beta multiplier (XMC1 to XMC7 with the
-triode resistor XMR) and its weak start-up pull-up XMS1 (0.42/20), which leave Newton near the
-zero-current state. An operating point of fercal_bias alone at ff_cold was not run, so this is
-not confirmed. Until it is, the three figures at ff_cold are missing, and not known to be met.
+The circuit itself works at ff_cold. The bias starts up within 0.143 us, the comparator decides
+normally, and the residue bench found its operating point by dynamic gmin stepping and converted
+with a 0.099 LSB fit. A separate operating point of fercal_bias alone at ff_cold (outside `make
+crossings`) needed one dynamic gmin stepping and reached VBP 0.414 V at 38.7 uA, the same VBP as
+the loop bench's failed points, so the bias block is not what fails. The amplifier draws its
+highest current of all crossings there (160 uA), so the stage's DC gain is highest, and we suspect
+that the loop bench's operating point, with SUM held by a source and OUT found by bisection, is
+then too poorly conditioned for Newton. The slow sweeps of the switch bench are not explained.
+Until both benches finish at ff_cold, its three figures are missing and not known to be met. A
+rerun of the switch bench there needs about 50 minutes, which the configuration's patience now
+allows.
 
 ### Comparator
 
 The comparator decided at every crossing, and its nominal offset is the bisection's last step
 (0.049 mV) everywhere. At the first-cycle common mode its threshold falls from 75 mV to 41.9 mV at
-ss_cold_1v62 and to 57.2 mV at ss_cold_passives_low. The note on the comparator threshold explains
-why that is harmless in the first cycle. The sign-off's fast_hot corner is not one of the
-crossings and was not run here.
+ss_cold_1v62 and to 57.2 mV at ss_cold_passives_low. Without mismatch that is still 27 mV above
+the 15 mV minimum of first_cycle_threshold_margin. The sign-off's fast_hot corner is
+not one of the crossings.
 
 ## Runs
 
@@ -182,6 +260,7 @@ Every bench was run by `make crossings` with the command below, two ngspice runs
     signoff sim signoff/crossings/fercal_crossings.toml comp_offset --corner ss_cold_1v62,ss_cold_1v98,ff_hot_1v62,ff_hot_split,ss_hot,ff_cold,tt_cold,tt_hot,ss_cold_passives_low,ff_hot_passives_high -j 2 --samples 0 --out build/crossings/comp_offset
     signoff sim signoff/crossings/fercal_crossings.toml loops --corner ss_cold_1v62,ss_cold_1v98,ff_hot_1v62,ff_hot_split,ss_hot,ff_cold,tt_cold,tt_hot,ss_cold_passives_low,ff_hot_passives_high -j 2 --out build/crossings/loops
     signoff sim signoff/crossings/fercal_crossings.toml bias_start --corner ss_cold_1v62,ss_cold_1v98,ff_hot_1v62,ff_hot_split,ss_hot,ff_cold,tt_cold,tt_hot,ss_cold_passives_low,ff_hot_passives_high -j 2 --out build/crossings/bias_start
+    signoff sim signoff/crossings/fercal_crossings.toml residue --corner ss_cold_1v62,ss_cold_1v98,ff_hot_1v62,ff_hot_split,ss_hot,ff_cold,tt_cold,tt_hot,ss_cold_passives_low,ff_hot_passives_high -j 2 --out build/crossings/residue
 
 | Bench | Commit | Deck | Started | Finished | signoff exit |
 |---|---|---|---|---|---|
@@ -189,5 +268,6 @@ Every bench was run by `make crossings` with the command below, two ngspice runs
 | comp_offset | e626dbc108 | benches/comp_offset.sp (blob 56b8a0e849, uncommitted change) | 2026-12-21T05:15:51Z | 2026-12-21T05:16:42Z | 0 |
 | loops | e626dbc108 | benches/loops.sp (blob 421ccd84c6, uncommitted change) | 2026-12-21T05:16:42Z | 2026-12-21T05:49:43Z | 1 |
 | bias_start | e626dbc108 | benches/bias_start.sp (blob b6470f6f19, as committed) | 2026-12-21T05:49:43Z | 2026-12-21T05:53:28Z | 0 |
+| residue | e626dbc108 | benches/residue.sp (blob 736f4d5f0a, as committed) | 2026-12-21T05:53:28Z | 2026-12-21T07:53:41Z | 1 |
 
 Files that differed from the commit when the benches ran: `benches/capmatch.sp`, `benches/comp_offset.sp`, `benches/loops.sp`, `benches/stage_settle.sp`, `benches/wake.sp`, `cells/fercal_stage_wires.spice`, `cells/fercal_wires.spice`, `fercal/crossings.py`, `fercal/fit.py`, `fercal/post_wake.py`, `fercal/residue_bench.py`, `fercal/wake.py`, `signoff/crossings/`, `signoff/fercal.toml`, `signoff/fercal_stage.toml`, `signoff/pending`.
