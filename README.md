@@ -74,35 +74,52 @@ signoff/pending). The sampler, the comparators and the bias are not drawn yet.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a8b7658 (46 minutes on 8 cores,
-verdict SIGNOFF OPEN), all on the schematic: no layout is drawn yet, so nothing is extracted, and
-no model exists yet. A figure that misses its limit is listed in `signoff/pending`.
+The figures below come from `.ci/run` on a clean clone of commit 24e3038 (42 minutes on 8 cores,
+verdict SIGNOFF OPEN for both configurations). Every row of signoff/fercal.toml is simulated on
+the schematic stage with estimated wire loads, and the stage's own row on its extracted layout; no
+model exists yet. The converter's figures are the same as those of a8b7658, whose netlist the
+converter keeps. A figure that misses its limit is listed in `signoff/pending`.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Sine samples, coefficients trained on the staircase (convert_typ) | 1.0 LSB | 0.098 | | | met |
-| Staircase levels held out of the training (convert_corners) | 1.0 LSB | 0.250 | 0.578 | 0.113 | met |
-| Residue common-mode spread over 11 cycles (own figure) | 20 mV budget | 4.4 | 26.9 | 4.9 | over budget at slow_cold |
-| Residue fit, cubic, referred to the stage input (residue_fit) | 0.3 LSB | 0.050 | 0.302 | 0.012 | missed at slow_cold |
-| Wake to first good raw code (wake_time) | 2 us | 1.417 | 1.417 | 1.417 | met |
-| Comparator offset sigma, 30 samples (comparator_offset) | 20 mV | 8.24 | | | met |
-| Amplifier loop phase margin (amp_phase_margin) | 50 deg | 92.1 | 92.3 | 92.6 | met |
-| CMFB loop phase margin (cmfb_phase_margin) | 50 deg | 94.2 | 96.0 | 94.2 | met |
-| Analog power at 1 MS/s (analog_power) | 0.8 mW | 0.540 | 0.339 | 0.730 | met |
-| Analog power-down current (powerdown_current) | 2 uA | | | 0.095 | met |
-| The same with DVDD at 1.62 V (powerdown_current_split) | 2 uA | | | 0.095 | met |
-| Bias within 1% after enable or supply ramp (bias_startup) | 0.5 us | 0.208 | 0.367 | 0.138 | met |
-| Worst sampler switch on-resistance (switch_resistance) | 1.5 kOhm | 0.356 | 1.020 | 0.428 | met |
+| Sine samples, coefficients trained on the staircase (convert_typ) | 1.0 LSB | 0.098 |  |  | met, schematic |
+| Staircase levels held out of the training (convert_corners) | 1.0 LSB | 0.250 | 0.578 | 0.113 | met, schematic |
+| Residue common-mode spread over 11 cycles (own figure) | 20 mV budget | 4.4 | 26.9 | 4.9 | over budget at slow_cold, schematic |
+| Residue fit, cubic, referred to the stage input (residue_fit) | 0.3 LSB | 0.050 | 0.302 | 0.012 | missed at slow_cold, schematic (extracted: 0.141, 0.502, 0.128) |
+| One cubic for every cycle (residue_joint_fit, own row) | 0.3 LSB | 0.053 | 0.245 | 0.014 | met, schematic |
+| Wake to first good raw code, x = 0.5 (wake_time) | 2 us | 1.417 | 1.417 | 1.417 | met, schematic |
+| The same at x = -0.5 (wake_time_negative_input, own row) | 2 us | 1.417 | 1.417 | 1.417 | met, schematic |
+| Comparator offset sigma, 30 samples (comparator_offset) | 20 mV | 8.27 |  |  | met, schematic |
+| Smallest first-cycle threshold margin, 30 samples (first_cycle_threshold_margin, own row) | 15 mV min | 49.3 | 30.8 | 47.8 | met, schematic |
+| Largest set A to set B gain difference, 30 samples (set_gain_match, own row) | 0.2 LSB | 0.184 | 0.420 |  | missed at slow_cold, schematic |
+| Amplifier loop phase margin (amp_phase_margin) | 50 deg | 92.1 | 92.3 | 92.6 | met, schematic |
+| CMFB loop phase margin (cmfb_phase_margin) | 50 deg | 94.2 | 96.0 | 94.2 | met, schematic |
+| Analog power at 1 MS/s (analog_power) | 0.8 mW | 0.540 |  |  | met, schematic |
+| Analog power-down current (powerdown_current) | 2 uA |  |  | 0.095 | met, schematic |
+| The same with DVDD at 1.62 V (powerdown_current_split, own row) | 2 uA |  |  | 0.095 | met, schematic |
+| Bias within 1% after enable or supply ramp (bias_startup) | 0.5 us | 0.208 | 0.367 | 0.138 | met, schematic |
+| Worst sampler switch on-resistance (switch_resistance, own row) | 1.5 kOhm | 0.356 | 1.020 | 0.428 | met, schematic |
+| Stage settling by the end of the amplify phase (stage_settling, own row of signoff/fercal_stage.toml) | 10 time constants min | 5.81 | 4.71 | 6.65 | missed, extracted |
+
+With the extracted stage in the converter (clean-clone run of 8ab382a) the staircase missed at
+slow_cold (1.807 LSB), and the residue fits came out as shown above in brackets, so the layout
+key stays out of signoff/fercal.toml until the layout is mended (doc/notes/extracted-top-plate-coupling.md).
+The staircase figure is also sensitive to the simulator's time steps: a netlist with the same
+loads, only split into two wire-load subcircuits, gave 1.384 LSB at slow_cold (see
+`convert_numerics` in signoff/pending).
 
 The amplifier's loop has a unity-gain frequency of 26.8 MHz and a loop gain of 36.6 dB at
-typical, 23.7 MHz and 38.1 dB at slow_cold, and 29.1 MHz and 33.4 dB at fast_hot. The SNDR, the
+typical, 23.7 MHz and 38.1 dB at slow_cold, and 29.1 MHz and 33.4 dB at fast_hot. The wake bench
+also prints the first conversion's error against the settled code (-0.125, -0.375 and 0 LSB at
+x = 0.5) and the largest bias error at its sampling instant (1.7, 13.4 and 10.1 mV). The SNDR, the
 model's agreement and the logic's rows are not measured, because the model, the correction filter
-and the flow are not built yet.
+and the flow are not built yet. The crossings of the supply and temperature ranges are recorded
+in doc/crossings.md.
 
 The whole-circuit decks integrate with Gear's method, because the trapezoidal rule's ringing
 flipped latched comparator decisions now and then (see the note on comparators that keep their
-last decision). One converted sample then takes about 80 s of ngspice at typical (a 2-conversion `signoff sim`
-run beside three others), and CI takes 46 minutes on 8 cores, over its aim of 30.
+last decision). One converted sample then takes about 80 s of ngspice at typical, and CI takes
+42 minutes on 8 cores, over its aim of 30.
 
 ## Set-up
 
