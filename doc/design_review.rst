@@ -161,8 +161,8 @@ that something was not run, it was not run.
      - The sequencer refreshes the gates from VBN in the high half of every clock 0, while the
        amplifier is held in reset. With the gates started 99.8 mV above VBN and no refresh at
        wake, one clock-0 refresh left them 0.6 mV from VBN, but VBN itself was pulled 29 mV up by
-       the charge of the gate capacitors, and the first residue moved by 0.43 mV (x = 0.9). The
-       next conversion's refresh takes the rest. Each refresh leaves about 56 uV rms of kT/C on a
+       the charge of the gate capacitors, and the first residue moved by 0.43 mV (x = 0.9). A second
+       refresh was not simulated. Each refresh leaves about 56 uV rms of kT/C on a
        gate (1.3 pF), a fixed offset for the rest of that conversion. This is an estimate, and it
        enters the model's noise, which is not built yet.
      - ``signoff sim signoff/fercal_stage.toml stage_settle --corner typ --at gn_start=0.711,0.811
