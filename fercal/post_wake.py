@@ -8,12 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from fercal.decisions import read_decisions
-from fercal.invmap import NOMINAL, nominal_code, reconstruct
+from fercal.invmap import CYCLES, NOMINAL, nominal_code, reconstruct
+from fercal.stimulus import CLOCK_NS
 from fercal.wake import bias_error_mv, first_error_lsb, wake_time_us
 
 RELEASE_LINE = re.compile(r"release_ns\s*=\s*(\S+)")
-CLOCK_NS = 1000.0 / 12
-CLOCKS_PER_CONVERSION = 12
 
 
 def read_release_ns(path):
@@ -50,7 +49,7 @@ def wake_figures(folder):
     wake = wake_time_us(record.end_ns, nominal_code(x), release_ns)
 
     # d12 is registered at the end of clock 11, and the input was taken at the fall of clock 0
-    instant_ns = record.end_ns[0] - (CLOCKS_PER_CONVERSION - 0.5) * CLOCK_NS
+    instant_ns = record.end_ns[0] - (CYCLES - 0.5) * CLOCK_NS
     times_ns, bias_v = read_bias(folder / "bias.txt")
     return wake, first_error_lsb(x), bias_error_mv(times_ns, bias_v, instant_ns)
 

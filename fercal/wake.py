@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from fercal.invmap import CODE_BITS
+
 MIN_CONVERSIONS = 3
 
 
@@ -36,7 +38,7 @@ def first_error_lsb(x):
     x = np.asarray(x, dtype=float)
     if x.ndim != 1 or x.size < 2 or not np.all(np.isfinite(x)):
         raise ValueError("need two finite conversions at least")
-    return float((x[0] - x[-1]) * 512)
+    return float((x[0] - x[-1]) * 2 ** (CODE_BITS - 1))
 
 
 def bias_error_mv(times_ns, values_v, instant_ns):
