@@ -45,9 +45,11 @@ corners: deps rtl layout
 	    $(SIGNOFF) sim $(CONFIG) convert --corner $$corner || exit 1; \
 	done
 
-# comparator and capacitor-set mismatch, 30 fixed-seed samples at each row's corners
+# comparator and capacitor-set mismatch, 30 fixed-seed samples; capmatch also at fast_hot,
+# which its CI row leaves out
 mc: deps layout
-	$(SIGNOFF) sim $(CONFIG) comp_offset capmatch --samples 30
+	$(SIGNOFF) sim $(CONFIG) comp_offset --samples 30
+	$(SIGNOFF) sim $(CONFIG) capmatch --corner typ,slow_cold,fast_hot --samples 30
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, once and
 # outside CI; a subfolder of signoff/ keeps the configuration out of CONFIGS
