@@ -14,7 +14,9 @@ VVP := build/rtl/fercal_seq_cosim.vvp
 all: rtl
 
 # Python packages that fercal imports, installed when missing
+# ngspice lowercases the co-simulation file name, so a path with capitals can't be opened
 deps:
+	@case "$(CURDIR)" in *[A-Z]*) echo "fercal: $(CURDIR) holds capital letters, which ngspice's co-simulation can't open; use a lower-case path" >&2; exit 1;; esac
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install -q numpy
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 

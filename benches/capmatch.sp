@@ -11,9 +11,7 @@ capmatch: gain of capacitor set A against set B, from sub-DAC steps on a zero sa
 
 .include $ROOT/benches/fercal_supplies.inc
 .include $ROOT/cells/fercal_tg.spice
-.include $ROOT/cells/fercal_wires.spice
-.include $ROOT/cells/fercal_stage.spice
-.include $ROOT/cells/fercal_bias.spice
+.include $ROOT/cells/fercal_sampler_wires.spice
 
 * Clock n rises at r0 + n tc. The held switches open 15 ns after the falling edge, and the reset
 * closes 20 ns after it, as through the sampler's hold and reset drivers.
@@ -205,9 +203,9 @@ xrno outn vcmo rst rst_b avdd 0 fercal_tg w=8
 
 xstage avdd 0 sump sumn outp outn tap csap cfap tan csan cfan tbp csbp cfbp tbn csbn cfbn
 + vbn vcn vcp init en fercal_stage
-* estimated wire loads as in fercal_analog, the stage's own among them
+* the sampler's estimated wire loads as in fercal_analog
 xwire 0 sump sumn outp outn vbp tap csap cfap tan csan cfan tbp csbp cfbp tbn csbn cfbn
-+ fercal_wires
++ fercal_sampler_wires
 xbias avdd 0 en boost vbp vbn vcn vcp fercal_bias
 
 .save v(outp) v(outn)

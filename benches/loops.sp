@@ -46,7 +46,7 @@ ccmp_hi cmp_hi 0 5f
 ccmp_lo cmp_lo 0 5f
 xbias avdd 0 en boost vbp vbn vcn vcp fercal_bias
 
-* estimated wire loads
+* estimated wire loads, the stage's own among them, since the stage here is its schematic
 .include $ROOT/cells/fercal_wires.spice
 xwire 0 sump sumn outp outn vbp
 + tap csap cfap tan csan cfan tbp csbp cfbp tbn csbn cfbn fercal_wires

@@ -42,9 +42,9 @@ xa_out a_out window ta=10n tb={t0} lvl={dvdd}
 xa_fb a_fb window ta=10n tb={t0} tc={t1} td={tend} lvl={dvdd}
 xa_sum a_sum window ta={t1} tb={tend} lvl={dvdd}
 xa_hi a_hi window ta={t1} tb={tend} lvl={dvdd}
-xb_top b_top window ta=10n tb={t0} tc={t1} td={tend} lvl={dvdd}
-xb_out b_out window ta=10n tb={t0} tc={t1} td={tend} lvl={dvdd}
-xb_fb b_fb window ta=10n tb={t0} tc={t1} td={tend} lvl={dvdd}
+xb_top b_top window ta=10n tb={t0+th} tc={t1} td={tend} lvl={dvdd}
+xb_out b_out window ta=10n tb={t0+th} tc={t1} td={tend} lvl={dvdd}
+xb_fb b_fb window ta=10n tb={t0+th} tc={t1} td={tend} lvl={dvdd}
 xcmp_vin cmp_vin window ta={t0} tb={t1} lvl={dvdd}
 xcmp_out cmp_out window ta={t1} tb={tend} lvl={dvdd}
 vlow low 0 0

@@ -1,4 +1,4 @@
-* fercal estimated wire loads of the residue stage, removed once it is extracted
+* fercal estimated wire loads of the sampler and of the schematic stage, for the loop bench, which rebuilds the stage from its parts
 .subckt fercal_wires VSS SUMP SUMN OUTP OUTN VBP
 + TAP CSAP CFAP TAN CSAN CFAN TBP CSBP CFBP TBN CSBN CFBN
 * bottom plates: 5% of 1 pF for the MIM bottom plate, which the kit's model leaves out, and 10 fF of route

@@ -123,7 +123,8 @@ that something was not run, it was not run.
        short run that failed with the usual settings (``xtrtol=7``, 5 ns step ceiling) converted
        right with the default ``xtrtol`` and a 0.1 ns ceiling, so these flips are the simulator's.
        The run was made on the sampler with local phases (P4), not on the conversions of ad91507.
-     - Three conversions at typ on branch ``phases`` (doc/notes/sampler-local-phases.md).
+     - Three conversions at typ on the variant with local phases, which did not land
+       (doc/notes/sampler-local-phases.md).
    * - R11
      - The wake time counts whole conversions and shows no margin, and only x = 0.5 was run.
      - The wake bench prints the first conversion's raw-code error (``first_error_lsb``) and the
@@ -177,9 +178,10 @@ that something was not run, it was not run.
    * - P4
      - The sampler's phases are gated from the clock in the logic, so the order of the switch
        events at an edge rests on skew between routed outputs.
-     - The fix was built on branch ``phases``: the logic sends registered state bits and the
-       sampler forms every phase from one clock with break-before-make at both edges. In the
-       whole circuit the comparator latches then flipped in long time steps at the sampler's own
-       edges (R10). With fine steps the same runs converted right, but at three times the run
-       time. It is not in the converter, and the case stays open in signoff/pending.
+     - The fix was built on a side branch that did not land: the logic sends registered state
+       bits and the sampler forms every phase from one clock with break-before-make at both
+       edges. In the whole circuit the comparator latches then flipped in long time steps at
+       the sampler's own edges (R10). With fine steps the same runs converted right, but at
+       three times the run time. It is not in the converter, and the case stays open in
+       signoff/pending.
      - doc/notes/sampler-local-phases.md.

@@ -243,6 +243,14 @@ proc halves {cell pattern a b} {
     return $units
 }
 
+# row of matched halves with a dummy at each end; returns the next row's y
+proc matched_row {cell pattern a b sdnets gnets y} {
+    set units [concat [list [list $cell dummy]] [halves $cell $pattern $a $b] [list [list $cell dummy]]]
+    set yg [expr {$y + 1.0 + [llength $gnets] * 0.7 + 0.9}]
+    lassign [mosrow $units [rowx [llength $units]] $yg $sdnets $gnets] lo hi
+    return [expr {$hi + 1.0}]
+}
+
 set xl 0.0
 set xcenter 16.0
 proc rowx {n} { expr {$::xcenter - ($n - 1) * $::pitch / 2.0} }
@@ -260,18 +268,10 @@ lassign [mosrow $units [rowx [llength $units]] $yg {BI EI ENB VSS GNP VBN GNN VS
 set y [expr {$hi + 1.0}]
 lappend taps_n $y
 
-set units [concat [list [list $m4cell dummy]] [halves $m4cell ABBAABBAABBAABBA {VSS YP GNP} {VSS YN GNN}] \
-    [list [list $m4cell dummy]]]
-set yg [expr {$y + 1.0 + 3 * 0.7 + 0.9}]
-lassign [mosrow $units [rowx [llength $units]] $yg {VSS YP YN} {GNP VSS GNN}] lo hi
-set y [expr {$hi + 1.0}]
+set y [matched_row $m4cell ABBAABBAABBAABBA {VSS YP GNP} {VSS YN GNN} {VSS YP YN} {GNP VSS GNN} $y]
 lappend taps_n $y
 
-set units [concat [list [list $m3cell dummy]] [halves $m3cell ABBAABBA {YP OUTP VCN} {YN OUTN VCN}] \
-    [list [list $m3cell dummy]]]
-set yg [expr {$y + 1.0 + 0.7 + 0.9}]
-lassign [mosrow $units [rowx [llength $units]] $yg {YP YN OUTP OUTN} {VCN}] lo hi
-set y [expr {$hi + 1.0}]
+set y [matched_row $m3cell ABBAABBA {YP OUTP VCN} {YN OUTN VCN} {YP YN OUTP OUTN} {VCN} $y]
 lappend taps_n $y
 ladder p $xl [expr {2 * $xcenter}] $taps_n
 set ndummies $dummies
@@ -282,18 +282,10 @@ set y [expr {$y + 3.0}]
 set nwell_bottom [expr {$y - 0.6}]
 set taps_p [list $y]
 
-set units [concat [list [list $m2cell dummy]] [halves $m2cell ABBAABBA {XP OUTP VCP} {XN OUTN VCP}] \
-    [list [list $m2cell dummy]]]
-set yg [expr {$y + 1.0 + 0.7 + 0.9}]
-lassign [mosrow $units [rowx [llength $units]] $yg {XP XN OUTP OUTN} {VCP}] lo hi
-set y [expr {$hi + 1.0}]
+set y [matched_row $m2cell ABBAABBA {XP OUTP VCP} {XN OUTN VCP} {XP XN OUTP OUTN} {VCP} $y]
 lappend taps_p $y
 
-set units [concat [list [list $m1cell dummy]] [halves $m1cell ABBAABBA {AVDD XP SUMP} {AVDD XN SUMN}] \
-    [list [list $m1cell dummy]]]
-set yg [expr {$y + 1.0 + 3 * 0.7 + 0.9}]
-lassign [mosrow $units [rowx [llength $units]] $yg {AVDD XP XN} {SUMP AVDD SUMN}] lo hi
-set y [expr {$hi + 1.0}]
+set y [matched_row $m1cell ABBAABBA {AVDD XP SUMP} {AVDD XN SUMN} {AVDD XP XN} {SUMP AVDD SUMN} $y]
 lappend taps_p $y
 
 set units [list [list $smp AVDD SUMP en]]
@@ -426,7 +418,7 @@ set ymid [expr {1.5 * $py}]
 set mirror {TAP TBP TBP TAP TAN TBN TBN TAN CSAP CSBP CSBP CSAP CFAP CFBP CFBP CFAP
     CSAN CSBN CSBN CSAN CFAN CFBN CFBN CFAN}
 set bottom_order {CSAP CFAP CSBP CFBP CSAN CFAN CSBN CFBN}
-set top_order {TAP TBP TAN TBN}
+set top_order {TAP TBN TAN TBP}
 set utx [expr {([lindex $utop 0] + [lindex $utop 2]) / 2.0}]
 
 # metal3 buses for bottom plates, metal4 buses for top plates, below the array and mirrored above
@@ -436,11 +428,17 @@ foreach net $bottom_order {
     set ybus([dict get $mirror $net],1) [expr {2 * $ymid + 20.2 + $k * 1.2}]
     incr k
 }
+# Top-plate buses sit between grounded metal4 shields, so no top plate couples sideways to another
+# top plate or to the bottom-plate buses.
 set k 0
 foreach net $top_order {
-    set ybus($net,0) [expr {-31.0 - $k * 4.0}]
-    set ybus([dict get $mirror $net],1) [expr {2 * $ymid + 31.0 + $k * 4.0}]
+    set ybus($net,0) [expr {-32.7 - $k * 4.4}]
+    set ybus([dict get $mirror $net],1) [expr {2 * $ymid + 32.7 + $k * 4.4}]
     incr k
+}
+set shield_y {}
+for {set k 0} {$k <= [llength $top_order]} {incr k} {
+    lappend shield_y [expr {-30.5 - $k * 4.4}] [expr {2 * $ymid + 30.5 + $k * 4.4}]
 }
 
 for {set r -1} {$r <= 4} {incr r} {
@@ -482,31 +480,45 @@ for {set c 0} {$c < 8} {incr c} {
     }
 }
 
-# each net's bus pair joined left of the array: metal2 for bottom plates, metal5 for top plates
+# Each net's bus pair is joined left of the array, metal2 for bottom plates and metal5 for top
+# plates. Every bus runs the array's full width, so each top-plate strap crosses every other net's
+# bus and the couplings of the P and N plates stay equal.
+set bottom_end [tcl::mathfunc::max {*}[concat {*}[lmap key [array names reach C*] {set reach($key)}]]]
+set top_end [tcl::mathfunc::max {*}[concat {*}[lmap key [array names reach T*] {set reach($key)}]]]
+proc join_buses {net jx xend bus bus_width cut join join_width} {
+    foreach side {0 1} {
+        hwire $bus $::ybus($net,$side) $jx $xend $bus_width
+        via $cut $jx $::ybus($net,$side)
+    }
+    vwire $join $jx $::ybus($net,0) $::ybus($net,1) $join_width
+    label_port $net $bus [expr {$jx + $join_width}] $::ybus($net,0)
+}
 set k 0
 foreach net $bottom_order {
-    set jx [expr {-26.0 - $k * 1.0}]
-    foreach side {0 1} {
-        set x1 [tcl::mathfunc::max {*}$reach($net,$side)]
-        hwire m3 $ybus($net,$side) $jx $x1 0.6
-        via via2 $jx $ybus($net,$side)
-    }
-    vwire m2 $jx $ybus($net,0) $ybus($net,1) 0.5
-    label_port $net m3 [expr {$jx + 0.5}] $ybus($net,0)
+    join_buses $net [expr {-26.0 - $k * 1.0}] $bottom_end m3 0.6 via2 m2 0.5
     incr k
 }
 set k 0
+set shield_x {}
 foreach net $top_order {
-    set jx [expr {-36.0 - $k * 4.0}]
-    foreach side {0 1} {
-        set x1 [tcl::mathfunc::max {*}$reach($net,$side)]
-        hwire m4 $ybus($net,$side) $jx $x1 1.6
-        via via4 $jx $ybus($net,$side)
-    }
-    vwire m5 $jx $ybus($net,0) $ybus($net,1) 1.6
-    label_port $net m4 [expr {$jx + 1.5}] $ybus($net,0)
+    set jx [expr {-37.0 - $k * 7.0}]
+    join_buses $net $jx $top_end m4 0.8 via4 m5 1.6
+    lappend shield_x [expr {$jx + 3.5}]
     incr k
 }
+lappend shield_x [expr {$jx - 3.5}]
+
+# shields: metal4 lines between the top-plate buses, metal5 lines between their joins, tied to VSS
+# on the right through the dummy ring's tie
+set shield_right [expr {8 * $px + [lindex $uplate 2] + 5.0}]
+set shield_lo [tcl::mathfunc::min {*}$shield_y]
+set shield_hi [tcl::mathfunc::max {*}$shield_y]
+foreach y $shield_y {
+    hwire m4 $y [lindex $shield_x end] $shield_right 0.6
+    foreach x $shield_x { via via4 $x $y }
+}
+foreach x $shield_x { vwire m5 $x $shield_lo $shield_hi 1.6 }
+vwire m4 $shield_right $shield_lo $shield_hi 1.0
 
 # dummy ring: both plates joined on metal4, the ring tied to VSS
 proc dummy {c r} { expr {$c < 0 || $c > 7 || $r < 0 || $r > 3} }
@@ -526,7 +538,7 @@ for {set r -1} {$r <= 4} {incr r} {
 }
 set vx [expr {8 * $px + [lindex $uplate 2] + 3.0}]
 set vy [expr {4 * $py}]
-hwire m4 $vy [expr {8 * $px + [lindex $uplate 2] - 0.3}] $vx 2.0
+hwire m4 $vy [expr {8 * $px + [lindex $uplate 2] - 0.3}] $shield_right 2.0
 via via3 $vx $vy
 set vtop [expr {[lindex $taps_n 0] - 6.0}]
 vwire m3 $vx $vy $vtop 1.0

@@ -94,7 +94,9 @@ module fercal_seq #(
         end else begin
             track_a_vin <= running_next && cycle_next == 0;
             track_a_out <= running_next && cycle_next != 0 && !cycle_next[0];
-            track_b_out <= running_next && cycle_next[0];
+            // set B is cleared to the reset OUT while set A samples, so its first
+            // amplify phase never starts from the last conversion's residue
+            track_b_out <= running_next && (cycle_next[0] || cycle_next == 0);
             amp_a       <= running_next && cycle_next[0];
             amp_b       <= running_next && cycle_next != 0 && !cycle_next[0];
         end

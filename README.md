@@ -31,8 +31,9 @@ later clock one set amplifies while the other samples the output: A in odd clock
 The amplifying set's Cs goes to the sub-DAC level that the last decision chose, its Cf closes the
 loop from OUT to the summing node, and the comparators decide the next bit at the falling edge. The
 first cycle has a gain of 1 and every later one a gain of 2, so the residue stays within +-0.30 V
-differential. Between amplify phases the summing nodes are reset to VBP and the outputs to VCMO,
-which leaves no memory from one cycle to the next.
+differential. Between amplify phases the summing nodes are reset to VBP and the outputs to VCMO.
+In clock 0 set B tracks the output in reset, so it holds nothing of the last conversion when its
+bottom plates meet OUT in clock 1 (see the note on the first cycle's memory).
 
 Every switched node sits where one device of its transmission gate conducts at every corner:
 inputs at 0.10 to 0.70 V, outputs and sub-DAC at 0.40 to 0.70 V, and the summing node on the PMOS
@@ -130,7 +131,9 @@ Two commands cover the normal work:
 | `make typ` | Converts the staircase and the sine samples with the whole circuit at the typical corner, and writes the raw decisions of every conversion to `build/signoff/fercal.sim.convert/spec/convert/typ/decisions.txt`. |
 | `make test` | Runs the unit tests (pytest) and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
-Both install numpy and pytest first if Python lacks them. Other targets:
+Both install numpy and pytest first if Python lacks them. The checkout's path must be in lower
+case, because ngspice lowercases the file name of the co-simulated sequencer, and `make` stops
+with an error otherwise. Other targets:
 
 | Command | What it does |
 |---|---|

@@ -10,7 +10,7 @@ to it), and `make layout-picture` draws doc/fercal_stage_layout.png from that GD
 
 ## Floorplan
 
-The block is 216 x 219 um (47,335 um2). The capacitor array fills the lower part. Above it sit the
+The block is 229 x 224 um (51,304 um2). The capacitor array fills the lower part. Above it sit the
 amplifier and CMFB transistors on the left, a field of vertical metal3 risers, one per net, and a
 row with the two Cc and four Ccm capacitors on the right.
 
@@ -61,6 +61,24 @@ array for the lower halves and above it for the upper halves. Top plates go up t
 over each half-column and on to metal4 buses beyond the bottom-plate buses. Each net's two buses
 are joined left of the array, on metal2 for bottom plates and on metal5 for top plates.
 
+The top plates are the summing nodes, so their wiring is kept apart. The top-plate buses run
+between grounded metal4 shields and their joins between grounded metal5 shields, tied to VSS at
+the right through the dummy ring's tie. Every bus runs the array's full width, and the top-plate
+buses are ordered TAP, TBN, TAN, TBP below the array and TBP, TAN, TBN, TAP above it, so each pair
+of top plates meets at the same number of strap crossings. The first layout ran the buses side by
+side without shields, which coupled the two sets' top plates by up to 20 fF and made the first
+cycle depend on the conversion before (see the note on the extracted stage's fit). The
+extracted couplings between top plates are now:
+
+| | TAN | TBP | TBN |
+|---|---|---|---|
+| TAP | 2.26 fF | 3.81 fF | 2.30 fF |
+| TAN | | 2.30 fF | 3.86 fF |
+| TBP | | | 2.26 fF |
+
+The larger TAP to TBP and TAN to TBN couplings come from the middle of the array, where each
+half-column meets its mirror image of the other set.
+
 ## Matching of the two halves
 
 Beyond the ABBA orders above, the wiring of the two halves is balanced. Every pair of lines of
@@ -97,8 +115,8 @@ the three corners of the specification, and the planted layout fault.
 | DRC, KLayout with the PDK's sky130A_mr.drc deck on one thread | 0 errors |
 | DRC, Magic drc(full) | 0 errors |
 | LVS, Magic and netgen | 60 devices and 23 ports match |
-| Area | 47,335 um2 |
-| Extracted wiring capacitance (fercal_stage.wiring_fF) | 1,931 fF, of which 161 fF AVDD to VSS |
+| Area | 51,304 um2 |
+| Extracted wiring capacitance (fercal_stage.wiring_fF) | 2,112 fF, of which 173 fF AVDD to VSS |
 | Planted fault (one Cs unit of set A drawn as Cf) | caught by LVS |
 
 The settling bench (benches/stage_settle.sp) runs the extracted stage with the sampler, both

@@ -11,7 +11,7 @@ logic registers on that edge is always there first, and one release delay sets t
 for every held switch. The comparators evaluate in a window of eight stages from the falling edge
 and then return to reset, with the decision held in their SR latches.
 
-The work is kept on the branch `phases` (commit c9f927a) and is not in the converter.
+That variant (commit c9f927a on a side branch) did not land, and this repository does not hold it.
 
 ## What failed
 
