@@ -1,10 +1,12 @@
-"""Stimulus of the convert bench: a 16-level staircase, then 8 samples of a sine."""
+"""Stimuli of the whole-circuit benches: the convert staircase and sine, and the edge inputs."""
 
 import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from fercal.invmap import CODE_BITS
 
 FRAME_NS = 1000.0
 FIRST_SAMPLE_NS = 625.0
@@ -23,6 +25,8 @@ HOLD_NS = FRAME_NS / 2
 
 RESIDUE_LEAD_NS = 1.0
 
+EDGE_OVER_RANGE = 1.05
+
 
 def staircase():
     return -0.9375 + 0.125 * np.arange(STAIRCASE_LEVELS)
@@ -35,6 +39,26 @@ def sine():
 
 def convert_values():
     return np.concatenate([staircase(), sine()])
+
+
+def edge_training():
+    """The even staircase levels, on which the convert bench trains for its held-out levels."""
+    return staircase()[0::2]
+
+
+def edge_inputs():
+    """In-range inputs at code centres near both ends and near zero, and two 5% beyond full scale.
+
+    Over-range and in-range inputs alternate, so a conversion that follows an overdriven one is
+    measured too.
+    """
+    code = 2.0 ** (1 - CODE_BITS)
+    return np.array([-1 + 5 * code, EDGE_OVER_RANGE, code, -EDGE_OVER_RANGE,
+                     1 - 7 * code, -2 * code])
+
+
+def edge_values():
+    return np.concatenate([edge_training(), edge_inputs()])
 
 
 def residue_values():
@@ -98,10 +122,11 @@ def write_include(path, values, positive=("vinp_src", "inp_src", "0"),
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fercal.stimulus")
-    parser.add_argument("bench", choices=["convert", "residue"])
+    parser.add_argument("bench", choices=["convert", "edges", "residue"])
     parser.add_argument("outfile")
     arguments = parser.parse_args(argv)
-    values = convert_values() if arguments.bench == "convert" else residue_values()
+    values = {"convert": convert_values, "edges": edge_values,
+              "residue": residue_values}[arguments.bench]()
     write_include(arguments.outfile, values, bench=arguments.bench)
     return 0
 

@@ -96,3 +96,25 @@ def test_bad_levels_raise(tmp_path):
         stimulus.write_include(tmp_path / "x.inc", [])
     with pytest.raises(ValueError):
         stimulus.write_include(tmp_path / "x.inc", [0.1, np.nan])
+
+
+def test_edge_values():
+    values = stimulus.edge_values()
+    training = stimulus.edge_training()
+    assert training.tolist() == stimulus.staircase()[0::2].tolist()
+    assert values[:8].tolist() == training.tolist()
+
+    # in-range edges at code centres, over-range 5% out at both ends
+    edges = values[8:]
+    codes = (edges + 1) * 512
+    inside = np.abs(edges) <= 1
+    assert codes[inside] == pytest.approx(np.round(codes[inside]), abs=1e-9)
+    assert sorted(np.round(codes[inside]).astype(int).tolist()) == [5, 510, 513, 1017]
+    assert sorted(edges[~inside].tolist()) == [-1.05, 1.05]
+    assert not inside[1] and not inside[3]
+
+
+def test_edges_include_is_up_to_date(tmp_path):
+    reference = tmp_path / "reference.inc"
+    stimulus.write_include(reference, stimulus.edge_values(), bench="edges")
+    assert (ROOT / "benches" / "edges_stimulus.inc").read_text() == reference.read_text()

@@ -135,13 +135,14 @@ Both install numpy and pytest first if Python lacks them. Other targets:
 | Command | What it does |
 |---|---|
 | `make corners` | The convert bench at every corner. |
+| `make edges` | The edges bench at every corner, two at a time: inputs near both ends of the range, near zero and 5% beyond full scale, with coefficients trained on the even staircase levels. |
 | `make mc` | Comparator and capacitor-set mismatch, 30 fixed-seed samples each. |
 | `make layout` | Draws the residue stage with Magic (build/layout/fercal_stage.gds). |
 | `make layout-picture` | Redraws doc/fercal_stage_layout.png from that GDS. |
 | `make extract` | DRC, LVS, extraction and the extracted stage's bench (signoff/fercal_stage.toml). |
 | `make crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges, once and outside CI, into doc/crossings.md. |
 | `make rtl` | Builds the sequencer for ngspice. |
-| `make stimulus` | Regenerates the generated bench files (the convert input and the switch deck). |
+| `make stimulus` | Regenerates the generated bench files (the convert and edges inputs and the switch deck). |
 
 `make model`, `make sndr` and `make datasheet` stop with an error, because those parts are not
 built yet (see below).
