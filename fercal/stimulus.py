@@ -53,8 +53,8 @@ def edge_inputs():
     measured too.
     """
     code = 2.0 ** (1 - CODE_BITS)
-    return np.array([-1 + 5 * code, EDGE_OVER_RANGE, code, -EDGE_OVER_RANGE,
-                     1 - 7 * code, -2 * code])
+    return np.array([-1 + code, EDGE_OVER_RANGE, code, -EDGE_OVER_RANGE,
+                     1 - 2 * code, -2 * code])
 
 
 def edge_values():

@@ -82,6 +82,9 @@ module fercal_seq #(
         end
 
     // plan of the next high half, registered on the falling edge
+    // Set B also tracks the reset output in clock 0, so it enters clock 1 empty. Left holding
+    // the last residue of an overdriven frame (up to 1.4 V), it kicked the first residue of the
+    // next frame by 5 LSB at slow_cold.
     logic track_a_vin, track_a_out, track_b_out, amp_a, amp_b;
 
     always_ff @(negedge clk or negedge awake_n)
@@ -94,7 +97,7 @@ module fercal_seq #(
         end else begin
             track_a_vin <= running_next && cycle_next == 0;
             track_a_out <= running_next && cycle_next != 0 && !cycle_next[0];
-            track_b_out <= running_next && cycle_next[0];
+            track_b_out <= running_next && (cycle_next[0] || cycle_next == 0);
             amp_a       <= running_next && cycle_next[0];
             amp_b       <= running_next && cycle_next != 0 && !cycle_next[0];
         end

@@ -94,12 +94,13 @@ def test_code_error_against_the_ideal_code():
     assert edge_errors(rebuilt, values) == pytest.approx([0.25, 1.1, 0.4])
 
 
-@pytest.mark.parametrize("first, second", [(NEGATIVE_END, ZERO), (POSITIVE_END, BELOW_ZERO)])
-@pytest.mark.parametrize("larger", [0, 1])
-def test_worst_in_range_input(run_folder, capsys, first, second, larger):
+@pytest.mark.parametrize("shifts", [
+    {NEGATIVE_END: 5.0, ZERO: -3.0}, {NEGATIVE_END: 3.0, ZERO: -5.0},
+    {POSITIVE_END: -5.0, BELOW_ZERO: 3.0}, {POSITIVE_END: -3.0, BELOW_ZERO: 5.0},
+])
+def test_worst_in_range_input(run_folder, capsys, shifts):
     # Decisions of inputs 3 and 5 codes away stand in for the true ones.
     values = stimulus.edge_values()
-    shifts = {first: 3.0, second: -5.0} if larger else {first: -5.0, second: 3.0}
     decisions = ideal_decisions()
     for n, shift in shifts.items():
         decisions[n] = convert([values[n] + shift * CODE], gain=2.0)[0]

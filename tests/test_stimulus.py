@@ -109,7 +109,7 @@ def test_edge_values():
     codes = (edges + 1) * 512
     inside = np.abs(edges) <= 1
     assert codes[inside] == pytest.approx(np.round(codes[inside]), abs=1e-9)
-    assert sorted(np.round(codes[inside]).astype(int).tolist()) == [5, 510, 513, 1017]
+    assert sorted(np.round(codes[inside]).astype(int).tolist()) == [1, 510, 513, 1022]
     assert sorted(edges[~inside].tolist()) == [-1.05, 1.05]
     assert not inside[1] and not inside[3]
 
