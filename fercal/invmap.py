@@ -65,3 +65,16 @@ def nominal_code(x):
         raise ValueError("cannot code a non-finite value")
     code = np.floor((x + 1.0) * 2 ** (CODE_BITS - 1) + 0.5)
     return np.clip(code, 0, 2**CODE_BITS - 1).astype(int)
+
+
+def calibrated_code(decisions, coefficients):
+    """Output code of the correction filter: the rebuilt input, rounded and clipped to 0..1023.
+
+    The clip is applied once, after the last step of the recursion. An input at or beyond full
+    scale gives twelve decisions 2 (or 0), which a trained map rebuilds slightly beyond 1 (the
+    fixed point of x = alpha1*x + alpha2*x^2 + alpha3*x^3 + beta - gamma), so the filter's
+    recursion must carry one integer bit above its fraction, and its output must saturate
+    there rather than wrap.
+    """
+    return nominal_code(reconstruct(decisions, coefficients))
+

@@ -7,7 +7,7 @@ import numpy as np
 
 from fercal import stimulus
 from fercal.decisions import read_decisions
-from fercal.invmap import CODE_BITS, nominal_code, reconstruct
+from fercal.invmap import CODE_BITS, calibrated_code, nominal_code, reconstruct
 from fercal.lms import train
 from fercal.post_convert import check_timing, run_folder, write_coefficients
 
@@ -80,7 +80,7 @@ def figures(folder):
     # own training on the even staircase levels
     coefficients = train(decisions[TRAINING], values[TRAINING])
     rebuilt = reconstruct(decisions, coefficients)
-    codes = nominal_code(rebuilt)
+    codes = calibrated_code(decisions, coefficients)
 
     in_range = np.abs(values) <= 1.0
     errors = code_error_lsb(rebuilt[in_range], values[in_range])

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from fercal.invmap import LSB, NOMINAL, Coefficients, nominal_code, reconstruct
+from fercal.invmap import (LSB, NOMINAL, Coefficients, calibrated_code, nominal_code,
+                            reconstruct)
 from stage_model import convert
 
 
@@ -47,6 +48,19 @@ def test_ideal_stage_rebuilds_within_a_tenth_lsb():
 def test_nominal_code():
     x = [-1.5, -1.0, -1.0 + 0.5 / 512, 0.0, 0.499 / 512, 0.5 / 512, 1.0 - 1.0 / 512, 1.0, 1.2]
     assert nominal_code(x).tolist() == [0, 0, 1, 512, 512, 513, 1023, 1023, 1023]
+
+
+def test_calibrated_code_clips_beyond_full_scale():
+    # Twelve decisions 2 rebuild to nearly the map's fixed point, (beta - gamma) / (1 - alpha1)
+    # for a linear map: 1.0127 with coefficients close to the edges bench's at slow_cold, where
+    # the code would be 1030 without the clip, and 0.9798 with beta at 0.49.
+    over = np.array([[2] * 12, [0] * 12, row(d1=2, d2=2)])
+    wide = Coefficients(0.5066, 0.0, 0.0, 0.4996, -0.0002)
+    assert reconstruct(over, wide) == pytest.approx([1.0127, -1.0119, 0.7531], abs=1e-4)
+    assert calibrated_code(over, wide).tolist() == [1023, 0, 898]
+
+    narrow = Coefficients(0.5, 0.0, 0.0, 0.49, 0.0)
+    assert calibrated_code(over, narrow).tolist() == [1014, 10, 888]
 
 
 @pytest.mark.parametrize("decisions", [

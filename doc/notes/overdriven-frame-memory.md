@@ -1,0 +1,39 @@
+# An overdriven frame moves the next frame's first residue
+
+## What failed
+
+The edges bench at slow_cold (`signoff sim signoff/dev_edges.toml edges --corner slow_cold` on
+commit 8a6d386, which had inputs at codes 5 and 1017 near the ends) gave an in-range error of
+4.19 LSB. The two worst inputs were the two that follow an input 5% beyond full scale:
+
+| Conversion | Input | Previous input | Error | First residue | Expected |
+|---|---|---|---|---|---|
+| 10 | code 513 | +1.05 | +3.66 LSB | +6.8 mV | about +1 mV |
+| 12 | code 1017 | -1.05 | -4.19 LSB | +281.8 mV | about +287 mV |
+
+The same inputs after an in-range one were within 0.6 LSB. At typical the same two conversions
+were off by +0.43 and -0.95 LSB, with the same signs. Rebuilding each cycle's input from the
+saved residues put nearly all of the error in the first cycle.
+
+## Why
+
+In clock 0 only set A is switched, to sample the input. Set B floats with the residue it sampled
+at the end of clock 11, and in clock 1 it is connected to the output to track it while set A
+amplifies. Within the input range that residue is at most 0.3 V differential, but an overdriven
+frame leaves up to 1.4 V on it. Its 2 pF per side then kick the output at the start of clock 1,
+and the first residue still carries a part of that kick at the end of the phase, most at
+slow_cold where the stage settles slowest. The map is memoryless and cannot remove it.
+
+## Fix
+
+The sequencer lets set B track the output in the high half of clock 0 as well. The amplifier is
+in reset then, so B's plates are set to VCMO and VBP and every frame starts from the same state.
+Set A is not touched, and the extra charge into VBP cancels between the two sides.
+
+A four-conversion deck at slow_cold (inputs +1.05, code 513, -1.05, code 1017; the sequencer
+before and after the change, coefficients of the run above) gave:
+
+| Sequencer | First residue, code 513 | Error, code 513 | First residue, code 1017 | Error, code 1017 |
+|---|---|---|---|---|
+| B floats in clock 0 | +6.6 mV | +3.53 LSB | +281.7 mV | -4.33 LSB |
+| B tracks in clock 0 | +1.2 mV | +0.11 LSB | +287.1 mV | -0.83 LSB |
