@@ -37,3 +37,37 @@ before and after the change, coefficients of the run above) gave:
 |---|---|---|---|---|
 | B floats in clock 0 | +6.6 mV | +3.53 LSB | +281.7 mV | -4.33 LSB |
 | B tracks in clock 0 | +1.2 mV | +0.11 LSB | +287.1 mV | -0.83 LSB |
+
+## What is left
+
+The change does not remove the memory at typical and fast_hot. The edges bench on commit 71632bb
+missed its in-range limit at typ with 1.125 LSB and at fast_hot with 1.495 LSB, both at code 1022,
+which follows the input at -1.05 (slow_cold 0.611 LSB, same input). The same code after an
+in-range input is fine, as a four-conversion deck at typ shows (inputs 0.8125, code 1022, -1.05,
+code 1022, coefficients of the edges run at typ):
+
+| Code 1022 after | Residues of cycles 1 to 4 | Error |
+|---|---|---|
+| x = 0.8125 | +292.9, +281.9, +260.0, +217.0 mV | +0.36 LSB |
+| x = -1.05 | +292.0, +279.1, +253.7, +203.8 mV | -1.27 LSB |
+
+The stage's gain is lower through the whole frame after the overdriven one, so this is not set
+B's charge alone. A three-conversion deck at typ with the bias lines saved (code 1022, -1.05,
+code 1022) shows where it is kept:
+
+| Node | Normal frame | End of the overdriven frame | Next frame, end of clock 1 | Next frame, end of clock 11 |
+|---|---|---|---|---|
+| VBP | 525 mV | 613 mV | 497 mV | 515 mV |
+| VBN | 711 mV | 711 mV | 711 mV | 711 mV |
+| Output common mode | 547 mV | 779 mV | 584 mV | 532 mV |
+
+In the overdriven frame the outputs reach the rails (OUTP at 2 mV, OUTN at 1.56 V), so the
+residue carries a large common mode. Every set that is connected to VBP afterwards (the tracking
+set in each cycle, and now set B in clock 0) puts that common-mode charge onto VBP, which is a
+bias line and not a reference. The summing nodes are reset to VBP, so the PMOS current, the
+output common mode and the stage's gain follow its error until the bias has recovered, about a
+frame later. The map cannot remove that either.
+
+This is a circuit cause and is not mended here. It can be mended in the stage by stopping the
+residue short of the rails, or in the sampler by giving set B's top plates a switch to a
+low-impedance level for the clock-0 reset, so that the charge does not go through VBP.
