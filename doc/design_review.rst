@@ -137,8 +137,8 @@ that something was not run, it was not run.
      - The edges bench converts codes 1, 510, 513 and 1022 and x = -1.05 and +1.05 after the even
        staircase levels, on which it trains its own coefficients. An overdriven frame left its last
        residue on set B, and set B now tracks the reset output in clock 0. The calibrated code is
-       clipped to 0 and 1023 after the recursion. The runaway and the fold-back were not met
-       again. The common mode of an overdriven frame still reaches the next frame through VBP
+       clipped to 0 and 1023 after the recursion. The runaway and the fold-back did not occur
+       on this bench. The common mode of an overdriven frame still reaches the next frame through VBP
        (doc/notes/overdriven-frame-memory.md).
      - ``edges`` at every corner: ``edge_error`` (1.125, 0.611 and 1.495 LSB at typ, slow_cold
        and fast_hot, missed at typ and fast_hot) and ``edge_clipping`` (0 at every corner),

@@ -77,4 +77,3 @@ def calibrated_code(decisions, coefficients):
     there rather than wrap.
     """
     return nominal_code(reconstruct(decisions, coefficients))
-

@@ -65,8 +65,8 @@ In the overdriven frame the outputs reach the rails (OUTP at 2 mV, OUTN at 1.56 
 residue carries a large common mode. Every set that is connected to VBP afterwards (the tracking
 set in each cycle, and now set B in clock 0) puts that common-mode charge onto VBP, which is a
 bias line and not a reference. The summing nodes are reset to VBP, so the PMOS current, the
-output common mode and the stage's gain follow its error until the bias has recovered, about a
-frame later. The map cannot remove that either.
+output common mode and the stage's gain follow its error until the bias has recovered, which
+takes longer than a frame. The map cannot remove that either.
 
 This is a circuit cause and is not mended here. It can be mended in the stage by stopping the
 residue short of the rails, or in the sampler by giving set B's top plates a switch to a
