@@ -39,11 +39,11 @@ before and after the change, coefficients of the run above) gave:
 | B tracks in clock 0 | +1.2 mV | +0.11 LSB | +287.1 mV | -0.83 LSB |
 
 The other whole-circuit benches were run once at slow_cold with the change (`signoff sim
-signoff/fercal.toml convert --corner slow_cold` and the same for wake, circuit and sequencer of commit 71632bb). The
-staircase came out at 0.160 LSB and the sine samples at 0.186 LSB, against 0.578 LSB for the
-staircase in the CI run of 24e3038, and the wake time stayed at 1.417 us with a first-conversion
-error of 0 LSB. The residue common-mode spread grew from 26.9 to 31.0 mV, further over the
-plan's 20 mV budget.
+signoff/fercal.toml convert --corner slow_cold` and the same for wake, with the circuit and
+sequencer of commit 71632bb). The staircase came out at 0.160 LSB and the sine samples at
+0.186 LSB, against 0.578 LSB for the staircase in the CI run of 24e3038, and the wake time stayed
+at 1.417 us with a first-conversion error of 0 LSB. The residue common-mode spread grew from
+26.9 to 31.0 mV, further over the plan's 20 mV budget.
 
 ## What is left
 
