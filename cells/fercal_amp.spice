@@ -3,7 +3,7 @@
 
 * positive half
 XM1P XP SUMP AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* summing-node device, 120 uA at VBP, long L for matching with the bias replica
+* summing-node device, 160 uA at VBP, long L for matching with the bias replica
 XM2P OUTP VCP XP AVDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * cascode, wide and short to keep its Vdsat small at slow_cold
 XM3P OUTP VCN YP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
