@@ -62,6 +62,8 @@ conductance rises from 135 to 161 uS between OUT at 0.55 and 0.40 V.
 | | fast_hot | 29.1 MHz, 33.4 dB | 30.9 MHz, 30.3 dB |
 | bias_start | slow_cold, typ, fast_hot | | 0.31, 0.21, 0.16 us |
 | wake_time | slow_cold | 1.417 us | 1.417 us |
+| residue_fit, schematic | slow_cold | 0.302 LSB | 0.044 LSB |
+| residue_joint_fit, schematic | slow_cold | 0.245 LSB | 0.048 LSB |
 
 Phase margins stay above 92 degrees. The runs after the change are `signoff sim` on the working
 tree of branch amp before its commit, stage_settle through the same copy without the layout key

@@ -33,6 +33,10 @@ from 119 to 162 uA per side at typical (see the note on the amplifier's current 
 |---|---|---|---|
 | slow_cold, before | 30 | 20 to 421 uA | 0.420 LSB (sample 26) |
 | slow_cold, after | 30 | 181 to 506 uA | 0.096 LSB (sample 20) |
+| typ, after | 30 | 259 to 630 uA | 0.093 LSB (sample 20) |
 
-The figures after the fix come from `signoff sim` of the same deck with the bias nodes printed, at
-slow_cold with 30 samples, on the working tree of branch amp before its commit.
+The figures after the fix come from `signoff sim` of the same deck with the bias nodes printed, with
+30 samples, on the working tree of branch amp before its commit. The slow_cold run came before HOLD
+got its second discharge unit, which acts only at wake, and the capmatch bench starts with the bias
+enabled. Before the fix, typ gave 0.184 LSB
+in the CI run behind the project's results table.
