@@ -62,15 +62,23 @@ conductance rises from 135 to 161 uS between OUT at 0.55 and 0.40 V.
 | | fast_hot | 29.1 MHz, 33.4 dB | 30.9 MHz, 30.3 dB |
 | bias_start | slow_cold, typ, fast_hot | | 0.31, 0.21, 0.16 us |
 | wake_time | slow_cold | 1.417 us | 1.417 us |
+| | fast_hot | 1.417 us | 1.417 us |
 | residue_fit, schematic | slow_cold | 0.302 LSB | 0.044 LSB |
+| | typ | 0.050 LSB | 0.014 LSB |
 | residue_joint_fit, schematic | slow_cold | 0.245 LSB | 0.048 LSB |
+| | typ | 0.053 LSB | 0.016 LSB |
 
 Phase margins stay above 92 degrees. The runs after the change are `signoff sim` on the working
 tree of branch amp before its commit, stage_settle through the same copy without the layout key
 (schematic) and signoff/fercal_stage.toml (extracted), the others through signoff/fercal.toml. The
-figures before are from commit b33772d (schematic settling and currents) and from the CI runs that
-the project's open items name. Amplifier and bias draw 0.18 mW more at typical, so analog power is about
-0.72 mW against the specification's 0.8 mW.
+residue and wake runs were made from a copy of that working tree at a path in lower case, because
+ngspice turns the sequencer's d_cosim path into lower case and a path with capitals is then not
+found. The figures before are from commit b33772d (schematic settling and currents) and from the
+CI runs that the project's open items name.
+
+Amplifier and bias draw 0.18 mW more at typical (bias_start currents times 1.8 V), so analog power
+should come to about 0.72 mW against the specification's 0.8 mW. The convert bench, which gives
+the row's figure, was not run again.
 
 Settling still misses the plan's 10 time constants. The stage would need about 1.4 times its
 transconductance at slow_cold, and the current for that does not fit in the power budget. At ss,
