@@ -65,8 +65,10 @@ conductance rises from 135 to 161 uS between OUT at 0.55 and 0.40 V.
 | | fast_hot | 1.417 us | 1.417 us |
 | residue_fit, schematic | slow_cold | 0.302 LSB | 0.044 LSB |
 | | typ | 0.050 LSB | 0.014 LSB |
+| | fast_hot | 0.012 LSB | 0.009 LSB |
 | residue_joint_fit, schematic | slow_cold | 0.245 LSB | 0.048 LSB |
 | | typ | 0.053 LSB | 0.016 LSB |
+| | fast_hot | 0.014 LSB | 0.015 LSB |
 
 Phase margins stay above 92 degrees. The runs after the change are `signoff sim` on the working
 tree of branch amp before its commit, stage_settle through the same copy without the layout key
