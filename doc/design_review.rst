@@ -81,7 +81,8 @@ Review of the first circuit
 
 The first circuit that converted (commit ad91507) was read against its netlists and its CI run,
 and the plan was read a second time. The table gives each finding, what was done and the run that
-shows it. Findings R8 to R13 come from the circuit, P1 to P4 from the second reading of the plan.
+shows it. Findings R8 to R13 come from the circuit, P1 to P4 from the second reading of the plan, and
+R14 to R16 from the work that closed the corners and brought the drawn stage into the converter.
 The circuit review also found the first-cycle threshold, the drift of the NMOS gates and the
 phases from routed logic, which are the same as P1, P2 and P4 and are given there. Where a row says
 that something was not run, it was not run.
@@ -113,9 +114,14 @@ that something was not run, it was not run.
    * - R9
      - The separate fits left 1.14, 0.74 and 0.83 LSB at slow_cold against 0.3.
      - The larger Cc (R8) brought the first cycle to 0.302 LSB and the sets to 0.168 and 0.175
-       LSB on the schematic stage, and the extracted stage gave 0.502 LSB. The device that limits
-       the first cycle at the swing ends was not found yet.
-     - ``residue_fit`` stays in signoff/pending with its three recorded attempts.
+       LSB on the schematic stage. The device at the swing ends is M1, which ran 50 to 77 mV
+       from triode at slow_cold with VCP at 0.226 V, and the stage was short of
+       transconductance. VCP is lower now and the amplifier has more current (R16). On the
+       drawn stage the first cycle also carried the last conversion (R15).
+     - Residue on the schematic stage with the new bias: 0.044, 0.014 and 0.009 LSB at
+       slow_cold, typ and fast_hot (``signoff sim`` on branch ``amp`` before its merge, a71ba98).
+       On the extracted stage in the converter: 0.050, 0.082 and 0.057 LSB at typ, slow_cold
+       and fast_hot, joint fit 0.063, 0.116 and 0.064 LSB (``make signoff`` on a71ba98).
    * - R10
      - Comparator decisions fell back: a latched decision flipped later in the same low half.
      - The whole-circuit decks integrate with Gear's method. With the comparators' internal nodes
@@ -143,12 +149,49 @@ that something was not run, it was not run.
        (doc/notes/overdriven-frame-memory.md).
      - ``edges`` at every corner: ``edge_error`` (1.125, 0.611 and 1.495 LSB at typ, slow_cold
        and fast_hot, missed at typ and fast_hot) and ``edge_clipping`` (0 at every corner),
-       ``signoff sim`` on commit 71632bb.
+       ``signoff sim`` on commit 71632bb on the schematic stage. On the extracted stage with
+       the present bias (``make signoff`` on a71ba98) edge_error is 3.686, 1.014 and 1.890 LSB,
+       missed at every corner and listed in signoff/pending.
    * - R13
      - KLU breaks .noise, and every simulation runs with KLU.
      - Nothing uses .noise yet. The noise bench of the model must run with the sparse solver and
        fail on a zero figure.
      - Listed with the model in signoff/pending.
+   * - R14
+     - With the drawn stage extracted, the first cycle fitted ten times worse than on the
+       schematic at fast_hot (0.128 against 0.012 LSB) and the staircase missed at slow_cold
+       (1.807 LSB).
+     - The two sets' top plates were coupled by 6 to 20 fF through top-plate buses running side
+       by side. Deleting those couplings from the extracted netlist brought the first cycle to
+       0.019 LSB at fast_hot, and deleting the couplings to the other capacitors' bottom plates
+       instead left 0.105 LSB. The buses now run between grounded shields, all at the array's
+       full width and in an order that gives each pair of top plates the same crossings, which
+       leaves 2.3 to 3.9 fF (doc/notes/extracted-top-plate-coupling.md).
+     - Residue runs at fast_hot on dev configurations with edited netlists (``signoff sim``,
+       working tree on b33772d); the shielded layout gave 0.080 LSB for the first cycle there
+       before R15.
+   * - R15
+     - The first cycle of a conversion depended on the last residue of the conversion before:
+       0.538 LSB at slow_cold on the extracted stage, its fit residuals following that residue
+       by about 8 uV per mV, and up to 4.2 LSB after an input 5% beyond full scale.
+     - Set B sat idle in clock 0 with the last residue on its bottom plates and met OUT at the
+       start of clock 1. It now tracks the reset output in clock 0
+       (doc/notes/first-cycle-memory.md, doc/notes/overdriven-frame-memory.md).
+     - Residue at slow_cold and fast_hot on the shielded layout: first cycle 0.049 and 0.009
+       LSB, against 0.538 and 0.080 before; the staircase at slow_cold 0.308 LSB against 1.413
+       (``signoff sim`` on the tree of commit b3ccdb9, the residue runs with its top-plate
+       buses 1.6 um wide).
+   * - R16
+     - The stage settled to fewer than 6 time constants at slow_cold, set_gain_match missed at
+       slow_cold (0.420 LSB), and residue_fit missed there by a hair (0.302 LSB).
+     - M1 ran 50 to 77 mV from triode across the swing at slow_cold, and the bias core's
+       mismatch spread the amplifier's current from 20 to 421 uA over the 30 samples. The core is
+       now built from matched units with a wider triode resistor, VCP is lower, and the amplifier
+       runs at 162 uA per side at typical (doc/notes/amplifier-current-slow-cold.md,
+       doc/notes/bias-core-mismatch.md). stage_settling still misses, see signoff/pending.
+     - ``make signoff`` on a71ba98, extracted stage: set_gain_match 0.091 and 0.139 LSB at typ
+       and slow_cold, stage_settling 6.58, 5.96 and 6.82 time constants, analog power 0.760 mW
+       at typ, bias start-up 0.31 us at slow_cold.
    * - P1
      - In clock 0 the comparators see the input at 0.40 V while their thresholds were set at the
        residue common mode, so the first-cycle threshold shrinks at slow_cold, and with offset it

@@ -66,61 +66,60 @@ d1 to d12 of every frame.
 The residue stage (amplifier, CMFB, clamps and the 32-unit capacitor array) is drawn by one Magic
 Tcl script from the kit's device generators, with the matched halves interleaved and the array in
 a common centroid inside a ring of dummies (doc/layout.md). The sign-off checks it for DRC and LVS
-and simulates its extracted netlist (capacitance only) in signoff/fercal_stage.toml. The
-converter's benches still simulate the schematic stage with estimated wire loads, because with the
-extracted stage the first cycle's residue got worse and the staircase missed at slow_cold (see
-signoff/pending). The sampler, the comparators and the bias are not drawn yet.
+and simulates its extracted netlist (capacitance only), on its own in signoff/fercal_stage.toml
+and inside the whole converter in signoff/fercal.toml. The top plates of the two capacitor sets
+are routed between grounded shields, because their coupling made the first cycle remember the
+previous conversion. The sampler, the comparators and the bias are not drawn yet, and the
+converter carries estimated wire loads for the sampler (cells/fercal_sampler_wires.spice).
 
 ![fercal_stage layout](doc/fercal_stage_layout.png)
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 24e3038 (42 minutes on 8 cores,
-verdict SIGNOFF OPEN for both configurations). Every row of signoff/fercal.toml is simulated on
-the schematic stage with estimated wire loads, and the stage's own row on its extracted layout; no
-model exists yet. The converter's figures are the same as those of a8b7658, whose netlist the
-converter keeps. A figure that misses its limit is listed in `signoff/pending`.
+The figures below come from `make signoff` on commit a71ba98 (53.5 minutes of spec checks on 8
+cores), which runs the same checks as CI. Every row of signoff/fercal.toml simulates the extracted
+stage with the schematic sampler, comparators and bias, and the sampler's estimated wire loads.
+The loop bench alone rebuilds the stage from its schematic parts, so that it can probe inside it.
+No model exists yet. A figure that misses its limit is listed in `signoff/pending`.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Sine samples, coefficients trained on the staircase (convert_typ) | 1.0 LSB | 0.098 |  |  | met, schematic |
-| Staircase levels held out of the training (convert_corners) | 1.0 LSB | 0.250 | 0.578 | 0.113 | met, schematic |
-| Residue common-mode spread over 11 cycles (own figure) | 20 mV budget | 4.4 | 26.9 | 4.9 | over budget at slow_cold, schematic |
-| Residue fit, cubic, referred to the stage input (residue_fit) | 0.3 LSB | 0.050 | 0.302 | 0.012 | missed at slow_cold, schematic (extracted: 0.141, 0.502, 0.128) |
-| One cubic for every cycle (residue_joint_fit, own row) | 0.3 LSB | 0.053 | 0.245 | 0.014 | met, schematic |
-| Wake to first good raw code, x = 0.5 (wake_time) | 2 us | 1.417 | 1.417 | 1.417 | met, schematic |
-| The same at x = -0.5 (wake_time_negative_input, own row) | 2 us | 1.417 | 1.417 | 1.417 | met, schematic |
+| Sine samples, coefficients trained on the staircase (convert_typ) | 1.0 LSB | 0.091 |  |  | met, extracted |
+| Staircase levels held out of the training (convert_corners) | 1.0 LSB | 0.123 | 0.174 | 0.701 | met, extracted |
+| Residue common-mode spread over 11 cycles (own figure) | 20 mV budget | 20.2 | 3.0 | 31.0 | over budget at typ and fast_hot, extracted |
+| Residue fit, cubic, referred to the stage input (residue_fit) | 0.3 LSB | 0.050 | 0.082 | 0.057 | met, extracted |
+| One cubic for every cycle (residue_joint_fit, own row) | 0.3 LSB | 0.063 | 0.116 | 0.064 | met, extracted |
+| Inputs near the ends and near zero (edge_error, own row) | 1.0 LSB | 3.686 | 1.014 | 1.890 | missed, extracted |
+| Inputs 5% beyond full scale clipped (edge_clipping, own row) | 0 LSB | 0 | 0 | 0 | met, extracted |
+| Wake to first good raw code, x = 0.5 (wake_time) | 2 us | 1.417 | 1.417 | 1.417 | met, extracted |
+| The same at x = -0.5 (wake_time_negative_input, own row) | 2 us | 1.417 | 1.417 | 1.417 | met, extracted |
 | Comparator offset sigma, 30 samples (comparator_offset) | 20 mV | 8.27 |  |  | met, schematic |
 | Smallest first-cycle threshold margin, 30 samples (first_cycle_threshold_margin, own row) | 15 mV min | 49.3 | 30.8 | 47.8 | met, schematic |
-| Largest set A to set B gain difference, 30 samples (set_gain_match, own row) | 0.2 LSB | 0.184 | 0.420 |  | missed at slow_cold, schematic |
-| Amplifier loop phase margin (amp_phase_margin) | 50 deg | 92.1 | 92.3 | 92.6 | met, schematic |
-| CMFB loop phase margin (cmfb_phase_margin) | 50 deg | 94.2 | 96.0 | 94.2 | met, schematic |
-| Analog power at 1 MS/s (analog_power) | 0.8 mW | 0.540 |  |  | met, schematic |
-| Analog power-down current (powerdown_current) | 2 uA |  |  | 0.095 | met, schematic |
-| The same with DVDD at 1.62 V (powerdown_current_split, own row) | 2 uA |  |  | 0.095 | met, schematic |
-| Bias within 1% after enable or supply ramp (bias_startup) | 0.5 us | 0.208 | 0.367 | 0.138 | met, schematic |
-| Worst sampler switch on-resistance (switch_resistance, own row) | 1.5 kOhm | 0.356 | 1.020 | 0.428 | met, schematic |
-| Stage settling by the end of the amplify phase (stage_settling, own row of signoff/fercal_stage.toml) | 10 time constants min | 5.81 | 4.71 | 6.65 | missed, extracted |
+| Largest set A to set B gain difference, 30 samples (set_gain_match, own row) | 0.2 LSB | 0.091 | 0.139 |  | met, extracted |
+| Amplifier loop phase margin (amp_phase_margin) | 50 deg | 92.4 | 92.7 | 93.1 | met, schematic |
+| CMFB loop phase margin (cmfb_phase_margin) | 50 deg | 94.9 | 98.0 | 94.6 | met, schematic |
+| Analog power at 1 MS/s (analog_power) | 0.8 mW | 0.760 |  |  | met, extracted |
+| Analog power-down current (powerdown_current) | 2 uA |  |  | 0.095 | met, extracted |
+| The same with DVDD at 1.62 V (powerdown_current_split, own row) | 2 uA |  |  | 0.095 | met, extracted |
+| Bias within 1% after enable or supply ramp (bias_startup) | 0.5 us | 0.213 | 0.312 | 0.161 | met, schematic |
+| Worst sampler switch on-resistance (switch_resistance, own row) | 1.5 kOhm | 0.323 | 1.020 | 0.428 | met, schematic |
+| Stage settling by the end of the amplify phase (stage_settling, own row of signoff/fercal_stage.toml) | 10 time constants min | 6.58 | 5.96 | 6.82 | missed, extracted |
 
-With the extracted stage in the converter (clean-clone run of 8ab382a) the staircase missed at
-slow_cold (1.807 LSB), and the residue fits came out as shown above in brackets, so the layout
-key stays out of signoff/fercal.toml until the layout is mended (doc/notes/extracted-top-plate-coupling.md).
-The staircase figure is also sensitive to the simulator's time steps: a netlist with the same
-loads, only split into two wire-load subcircuits, gave 1.384 LSB at slow_cold (see
-`convert_numerics` in signoff/pending).
-
-The amplifier's loop has a unity-gain frequency of 26.8 MHz and a loop gain of 36.6 dB at
-typical, 23.7 MHz and 38.1 dB at slow_cold, and 29.1 MHz and 33.4 dB at fast_hot. The wake bench
-also prints the first conversion's error against the settled code (-0.125, -0.375 and 0 LSB at
-x = 0.5) and the largest bias error at its sampling instant (1.7, 13.4 and 10.1 mV). The SNDR, the
-model's agreement and the logic's rows are not measured, because the model, the correction filter
-and the flow are not built yet. The crossings of the supply and temperature ranges are recorded
-in doc/crossings.md.
+The in-range error misses at the conversion after an input 5% beyond full scale. That frame drives
+the outputs to the rails, and its common mode reaches VBP and upsets the next frame (see the note
+on the overdriven frame's memory). The amplifier now runs at 162 uA per side at typical, with a
+loop unity-gain frequency of 30.8 MHz and a loop gain of 34.7 dB (30.1 MHz and 37.6 dB at
+slow_cold, 30.9 MHz and 30.3 dB at fast_hot). The wake bench also prints the first conversion's
+error against the settled code (0.125, -0.250 and 0.125 LSB at x = 0.5) and the largest bias
+error at its sampling instant (13.6, 8.4 and 20.9 mV). The SNDR, the model's agreement and the
+logic's rows are not measured, because the model, the correction filter and the flow are not
+built yet. The crossings of the supply and temperature ranges are recorded in doc/crossings.md,
+from a run on the first layout and the first bias.
 
 The whole-circuit decks integrate with Gear's method, because the trapezoidal rule's ringing
 flipped latched comparator decisions now and then (see the note on comparators that keep their
-last decision). One converted sample then takes about 80 s of ngspice at typical, and CI takes
-42 minutes on 8 cores, over its aim of 30.
+last decision). One converted sample then takes about 80 s of ngspice at typical, and the spec
+checks take 53.5 minutes on 8 cores, over CI's aim of 30.
 
 ## Set-up
 

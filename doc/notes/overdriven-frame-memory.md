@@ -78,3 +78,12 @@ takes longer than a frame. The map cannot remove that either.
 This is a circuit cause and is not mended here. It can be mended in the stage by stopping the
 residue short of the rails, or in the sampler by giving set B's top plates a switch to a
 low-impedance level for the clock-0 reset, so that the charge does not go through VBP.
+
+Two later changes moved the figure at typ, both measured at code 1022 after the input at -1.05 on
+the extracted stage. A VBP reservoir of 8 pF in place of 2 pF took the error from -1.97 to
+-1.35 LSB with the earlier bias, but from -3.69 to -2.75 LSB with the present one, so it was not
+kept. The present bias, which gives the amplifier 162 uA per side, made the error larger (-3.69
+against -1.97 LSB), while it brought residue_fit and set_gain_match within their limits. These
+were `signoff sim` runs of the edges bench at typ on the trees of commits 22ccdac and a71ba98,
+and `make signoff` on a71ba98. A mend still has to keep the overdriven frame's common mode off
+VBP, for instance by stopping the residue short of the rails.
