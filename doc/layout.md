@@ -128,14 +128,17 @@ settling budget of 10 time constants.
 
 | Corner | Residue | Error at 40.7 ns | Time constants | Schematic stage |
 |---|---|---|---|---|
-| typ | 238.7 mV | 0.61 mV | 5.96 | 7.15 |
-| slow_cold | 240.4 mV | 1.95 mV | 4.82 | 5.71 |
-| fast_hot | 235.6 mV | 0.25 mV | 6.87 | 8.10 |
+| typ | 234.7 mV | 0.32 mV | 6.58 | 8.16 |
+| slow_cold | 237.3 mV | 0.61 mV | 5.96 | 7.24 |
+| fast_hot | 227.9 mV | 0.25 mV | 6.82 | 8.49 |
 
-The row misses the budget at every corner, and the schematic stage (with no wire loads at all)
-misses it too, so the shortfall is mostly the amplifier's and the layout adds about one time
-constant. The settling error is nearly linear in the residue and the residue fit row of the
-specification judges what is left after calibration, but the budget's margin is gone.
+These come from `signoff run signoff/fercal_stage.toml` on commit a71ba98, and the schematic
+column (no wire loads) from the same bench through a copy of that configuration without its
+layout key, before the bias rework was merged. The row misses the budget at every corner, and
+the schematic stage misses it too, so the shortfall is mostly the amplifier's, and the layout
+costs about 1.3 to 1.7 time constants. The settling error is nearly linear in the residue, and the
+residue fit rows, which judge what is left after calibration, are met at every corner on the
+extracted stage.
 
-`make layout` takes about 5 s, and the whole `signoff run` 1 min 24 s (about 70 s of it the
+`make layout` takes about 5 s, and the whole `signoff run` about 1 min 20 s (52 s of it the
 three bench runs side by side).
