@@ -60,20 +60,17 @@ def write_coefficients(path, sets):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_frames(folder, values):
-    """Decisions of the run folder, one frame for each stimulus value, each in its own frame."""
-    decisions_path = Path(folder) / "decisions.txt"
+def figures(folder):
+    folder = Path(folder)
+
+    # decisions against the stimulus
+    decisions_path = folder / "decisions.txt"
     record = read_decisions(decisions_path)
+    values = stimulus.convert_values()
     if len(record) != values.size:
         raise ValueError(f"{decisions_path}: {len(record)} conversions, expected {values.size}")
     check_timing(record, decisions_path)
-    return record.decisions
-
-
-def figures(folder):
-    folder = Path(folder)
-    values = stimulus.convert_values()
-    decisions = read_frames(folder, values)
+    decisions = record.decisions
 
     # residue common mode, worst conversion
     common_mode_path = folder / "common_mode.txt"
@@ -97,21 +94,16 @@ def figures(folder):
             "cm_spread_mv": spread}
 
 
-def report(program, figures_of):
-    """Print the figures of the run folder, or one error line and status 1."""
+def main():
     # Every figure is computed before any is printed, so bad input prints none.
     try:
-        results = figures_of(run_folder())
+        results = figures(run_folder())
     except (OSError, ValueError) as error:
-        print(f"{program}: {error}", file=sys.stderr)
+        print(f"post_convert: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
     return 0
-
-
-def main():
-    return report("post_convert", figures)
 
 
 if __name__ == "__main__":

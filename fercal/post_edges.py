@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from fercal import stimulus
+from fercal.decisions import read_decisions
 from fercal.invmap import CODE_BITS, calibrated_code, nominal_code, reconstruct
 from fercal.lms import train
-from fercal.post_convert import read_frames, report, write_coefficients
+from fercal.post_convert import check_timing, run_folder, write_coefficients
 
 TRAINING = np.arange(stimulus.edge_training().size)
 HALF_CODES = 2 ** (CODE_BITS - 1)
@@ -62,8 +63,15 @@ def clip_shortfall(codes, values):
 
 def figures(folder):
     folder = Path(folder)
+
+    # decisions against the stimulus
+    decisions_path = folder / "decisions.txt"
+    record = read_decisions(decisions_path)
     values = stimulus.edge_values()
-    decisions = read_frames(folder, values)
+    if len(record) != values.size:
+        raise ValueError(f"{decisions_path}: {len(record)} conversions, expected {values.size}")
+    check_timing(record, decisions_path)
+    decisions = record.decisions
 
     # residues, for the table only
     times_ns, waves = read_waves(folder / "residues.txt")
@@ -93,7 +101,15 @@ def figures(folder):
 
 
 def main():
-    return report("post_edges", figures)
+    # Every figure is computed before any is printed, so bad input prints none.
+    try:
+        results = figures(run_folder())
+    except (OSError, ValueError) as error:
+        print(f"post_edges: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    return 0
 
 
 if __name__ == "__main__":
