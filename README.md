@@ -76,8 +76,9 @@ converter carries estimated wire loads for the sampler (cells/fercal_sampler_wir
 
 ## Results
 
-The figures below come from `make signoff` on commit a71ba98 (53.5 minutes of spec checks on 8
-cores), which runs the same checks as CI. Every row of signoff/fercal.toml simulates the extracted
+The figures below come from `.ci/run` on a clean clone of commit b464cf5 (49 minutes on 8 cores,
+verdict SIGNOFF OPEN for both configurations), and `make signoff` on a71ba98, the same circuit,
+gave the same values. Every row of signoff/fercal.toml simulates the extracted
 stage with the schematic sampler, comparators and bias, and the sampler's estimated wire loads.
 The loop bench alone rebuilds the stage from its schematic parts, so that it can probe inside it.
 No model exists yet. A figure that misses its limit is listed in `signoff/pending`.
@@ -118,8 +119,8 @@ from a run on the first layout and the first bias.
 
 The whole-circuit decks integrate with Gear's method, because the trapezoidal rule's ringing
 flipped latched comparator decisions now and then (see the note on comparators that keep their
-last decision). One converted sample then takes about 80 s of ngspice at typical, and the spec
-checks take 53.5 minutes on 8 cores, over CI's aim of 30.
+last decision). One converted sample then takes about 80 s of ngspice at typical, and CI takes
+49 minutes on 8 cores, over its aim of 30.
 
 ## Set-up
 
