@@ -463,7 +463,7 @@ for {set r 0} {$r < 4} {incr r} {
         via via2 $lx $ry
         vwire m2 $lx $ry $ybus($net,$side) 0.5
         via via2 $lx $ybus($net,$side)
-        lappend reach($net,$side) $lx
+        lappend bottom_reach $lx
         set ty [expr {$ry + $tab}]
         vwire m4 [expr {$cx + $utx}] $ry $ty 1.3
         via via4 [expr {$cx + $utx}] $ty
@@ -476,15 +476,15 @@ for {set c 0} {$c < 8} {incr c} {
         set sx [expr {$c * $px + $utx}]
         vwire m5 $sx [expr {$r * $py + ($side ? 6.2 : -6.2)}] $ybus($tnet,$side) 3.0
         via via4 $sx $ybus($tnet,$side)
-        lappend reach($tnet,$side) $sx
+        lappend top_reach $sx
     }
 }
 
 # Each net's bus pair is joined left of the array, metal2 for bottom plates and metal5 for top
 # plates. Every bus runs the array's full width, so each top-plate strap crosses every other net's
 # bus and the couplings of the P and N plates stay equal.
-set bottom_end [tcl::mathfunc::max {*}[concat {*}[lmap key [array names reach C*] {set reach($key)}]]]
-set top_end [tcl::mathfunc::max {*}[concat {*}[lmap key [array names reach T*] {set reach($key)}]]]
+set bottom_end [tcl::mathfunc::max {*}$bottom_reach]
+set top_end [tcl::mathfunc::max {*}$top_reach]
 proc join_buses {net jx xend bus bus_width cut join join_width} {
     foreach side {0 1} {
         hwire $bus $::ybus($net,$side) $jx $xend $bus_width
