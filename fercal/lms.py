@@ -18,6 +18,13 @@ ERROR_LIMIT = 1 / 32
 
 POWER_FLOOR = 1e-12
 
+# The correction logic's LMS engine takes 1/power from the power's leading one and a table of
+# 16 reciprocals of the mantissa, each at the geometric middle of its interval (within 3.1%),
+# and floors the power at 2^-7. RECIPROCALS is its table in Q2.14.
+RECIPROCALS = (15895, 14986, 14175, 13448, 12791, 12196, 11654, 11158,
+               10702, 10282, 9894, 9534, 9199, 8888, 8596, 8323)
+TABLE_POWER_FLOOR = 2.0**-7
+
 
 def rebuild_with_gradient(decisions, values):
     """Rebuilt x_1 of one conversion and its gradient over (alpha1, alpha2, alpha3, beta, gamma)."""
@@ -43,9 +50,26 @@ def step_size(pass_index, step=STEP, halving=HALVING_PASSES):
     return step / 2 ** (pass_index // halving)
 
 
+def exact_reciprocal(power):
+    return 1.0 / power
+
+
+def table_reciprocal(power):
+    """1/power as the correction logic forms it: exponent from the leading one, table for the rest."""
+    if not np.isfinite(power) or power <= 0.0:
+        raise ValueError(f"power must be positive and finite, got {power!r}")
+    power = max(power, TABLE_POWER_FLOOR)
+    mantissa, exponent = np.frexp(power)
+    fraction = int((2.0 * mantissa - 1.0) * 16.0)
+    return RECIPROCALS[fraction] / 2.0**14 / 2.0 ** (exponent - 1)
+
+
 def train(decisions, reference_x, start=NOMINAL, passes=PASSES, step=STEP,
-          halving=HALVING_PASSES, weights=WEIGHTS):
-    """Normalised LMS over the conversions in their given order, the step halved on a schedule."""
+          halving=HALVING_PASSES, weights=WEIGHTS, reciprocal=exact_reciprocal):
+    """Normalised LMS over the conversions in their given order, the step halved on a schedule.
+
+    reciprocal gives 1/power; table_reciprocal follows the correction logic.
+    """
     decisions = check_decisions(decisions)
     reference_x = np.asarray(reference_x, dtype=float)
     if decisions.shape[0] == 0:
@@ -68,7 +92,7 @@ def train(decisions, reference_x, start=NOMINAL, passes=PASSES, step=STEP,
             x, gradient = rebuild_with_gradient(row, values)
             power = sum(w * g * g for w, g in zip(weights, gradient)) + POWER_FLOOR
             error = min(max(reference - x, -ERROR_LIMIT), ERROR_LIMIT)
-            gain = mu * error / power
+            gain = mu * error * reciprocal(power)
             values = [v + gain * w * g for v, w, g in zip(values, weights, gradient)]
 
     if not all(np.isfinite(values)):

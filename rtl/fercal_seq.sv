@@ -21,6 +21,8 @@ module fercal_seq #(
     output logic        frame,
     output logic [23:0] decisions,
     output logic        decisions_valid,
+    output logic [1:0]  decision,
+    output logic        decision_valid,
     output logic [3:0]  wake_count
 );
 
@@ -110,23 +112,27 @@ module fercal_seq #(
 
     always_ff @(posedge clk or negedge awake_n)
         if (!awake_n) begin
-            dac_a      <= '0;
-            dac_b      <= '0;
-            cmp_vin    <= 1'b0;
-            cmp_out    <= 1'b0;
-            hi_bits    <= '0;
-            lo_bits    <= '0;
-            frame_done <= 1'b0;
+            dac_a          <= '0;
+            dac_b          <= '0;
+            cmp_vin        <= 1'b0;
+            cmp_out        <= 1'b0;
+            hi_bits        <= '0;
+            lo_bits        <= '0;
+            frame_done     <= 1'b0;
+            decision       <= '0;
+            decision_valid <= 1'b0;
         end else begin
-            dac_a      <= '0;
-            dac_b      <= '0;
-            frame_done <= 1'b0;
-            cmp_vin    <= running_next && cycle_next == 0;
-            cmp_out    <= running_next && cycle_next != 0;
+            dac_a          <= '0;
+            dac_b          <= '0;
+            frame_done     <= 1'b0;
+            cmp_vin        <= running_next && cycle_next == 0;
+            cmp_out        <= running_next && cycle_next != 0;
+            decision_valid <= running;
             if (running) begin
                 // the latch now holds d(cycle + 1)
                 hi_bits[cycle] <= cmp_hi;
                 lo_bits[cycle] <= cmp_lo;
+                decision       <= {cmp_hi, cmp_lo};
                 frame_done     <= cycle == LAST;
             end
             if (running_next && cycle_next[0])
@@ -135,17 +141,14 @@ module fercal_seq #(
                 dac_b <= {~cmp_lo, cmp_lo & ~cmp_hi, cmp_hi};
         end
 
-    // raw decisions of the finished frame, d1 in the lowest pair
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            decisions       <= '0;
-            decisions_valid <= 1'b0;
-        end else begin
-            decisions_valid <= frame_done;
-            if (frame_done)
-                for (int k = 0; k < 12; k++)
-                    decisions[2*k +: 2] <= {hi_bits[k], lo_bits[k]};
-        end
+    // Raw decisions of the finished frame, d1 in the lowest pair. They are valid only in the
+    // clock after d12 is registered, because d1 of the next frame overwrites the lowest pair at
+    // the following edge, so a reader must take them in that clock.
+    always_comb
+        for (int k = 0; k < 12; k++)
+            decisions[2*k +: 2] = {hi_bits[k], lo_bits[k]};
+
+    assign decisions_valid = frame_done;
 
     // phase controls: high-half switches open on the falling edge, resets and
     // comparator clock only in the low half, all parked low in power-down
