@@ -24,6 +24,7 @@ module fercal_lms_tb;
     logic              reverse, lend, busy;
     logic signed [13:0] reverse_x, lend_b;
     logic signed [15:0] slope_product, lend_a;
+    logic signed [18:0] cubic_sum;
     logic [5:0][29:0]  product;
     logic [23:0]       held;
     logic [2:0]        pass;
@@ -46,6 +47,7 @@ module fercal_lms_tb;
         .reverse       (reverse),
         .reverse_x     (reverse_x),
         .slope_product (slope_product),
+        .cubic_sum     (cubic_sum),
         .lend          (lend),
         .lend_a        (lend_a),
         .lend_b        (lend_b),
@@ -80,6 +82,7 @@ module fercal_lms_tb;
         .reverse         (reverse),
         .reverse_x       (reverse_x),
         .slope_product   (slope_product),
+        .cubic_sum       (cubic_sum),
         .lend            (lend),
         .lend_a          (lend_a),
         .lend_b          (lend_b),

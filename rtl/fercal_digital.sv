@@ -38,6 +38,7 @@ module fercal_digital (
     logic              reverse, lend;
     logic signed [13:0] reverse_x, lend_b;
     logic signed [15:0] slope_product, lend_a;
+    logic signed [18:0] cubic_sum;
     logic [5:0][29:0]  product;
     logic [23:0]       held;
     logic [2:0]        pass;
@@ -89,6 +90,7 @@ module fercal_digital (
         .reverse       (reverse),
         .reverse_x     (reverse_x),
         .slope_product (slope_product),
+        .cubic_sum     (cubic_sum),
         .lend          (lend),
         .lend_a        (lend_a),
         .lend_b        (lend_b),
@@ -123,6 +125,7 @@ module fercal_digital (
         .reverse         (reverse),
         .reverse_x       (reverse_x),
         .slope_product   (slope_product),
+        .cubic_sum       (cubic_sum),
         .lend            (lend),
         .lend_a          (lend_a),
         .lend_b          (lend_b),

@@ -1,8 +1,9 @@
 // Correction filter. Once the sequencer has registered d12, the filter runs the inverse residue
-// map from x_13 = 0 back to x_1, two steps a clock on six multipliers, and rounds x_1 to the
+// map from x_13 = 0 back to x_1, two steps a clock on six multiply-adds, and rounds x_1 to the
 // 10-bit output code six clocks after d12. The recursion is Q2.12 and saturates, the Horner
-// terms and coefficients are Q1.15. For the LMS engine the same datapath runs one reverse
-// step a clock (slope and the gradient terms of one x_k), and the last multiplier is lent.
+// terms and coefficients are Q1.15, and every addition rides in a multiplier's carry-save sum.
+// For the LMS engine the same chain runs one reverse step a clock (half the slope, P_k times
+// it, and P_k*x, P_k*x^2/2 and P_k*x^3/2 with the last summed), and the first one is lent.
 `timescale 1ns/1ps
 
 module fercal_filter
@@ -16,6 +17,7 @@ module fercal_filter
     input  logic                      reverse,
     input  logic signed [13:0]        reverse_x,
     input  logic signed [15:0]        slope_product,
+    input  logic signed [18:0]        cubic_sum,
     input  logic                      lend,
     input  logic signed [15:0]        lend_a,
     input  logic signed [13:0]        lend_b,
@@ -41,12 +43,22 @@ module fercal_filter
     assign beta   = coefficients[BETA];
     assign gamma  = coefficients[GAMMA];
 
-    // (d - 1)*beta - gamma in Q1.15, plus the four LSBs that round the shift to Q2.12
+    // (d - 1)*beta - gamma in Q1.15, plus the four LSBs that round the shift to Q2.12. They are
+    // registered, because x_12 is one of them and heads the chain. A coefficient written in
+    // the clock before a filter start is therefore seen by x_12 one clock later than by the
+    // other steps.
     logic signed [16:0] offset_zero, offset_up, offset_down;
 
-    assign offset_zero = 17'sd4 - 17'(gamma);
-    assign offset_up   = offset_zero + 17'(beta);
-    assign offset_down = offset_zero - 17'(beta);
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            offset_zero <= '0;
+            offset_up   <= '0;
+            offset_down <= '0;
+        end else begin
+            offset_zero <= 17'sd4 - 17'(gamma);
+            offset_up   <= 17'sd4 - 17'(gamma) + 17'(beta);
+            offset_down <= 17'sd4 - 17'(gamma) - 17'(beta);
+        end
 
     function automatic logic signed [16:0] offset(input logic [1:0] pair,
                                                   input logic signed [16:0] up, zero, down);
@@ -75,86 +87,95 @@ module fercal_filter
 
     assign {first_pair, second_pair} = pairs_of(pass, decisions, held);
 
-    // Horner term a + product in Q1.15 from a Q3.27 product, rounded
-    function automatic logic signed [15:0] horner(input logic signed [29:0] product,
-                                                  input logic signed [15:0] addend);
-        logic signed [18:0] sum;
-
-        sum = 19'(product >>> 11) + 19'(signed'({addend, 1'b1}));
-        return saturate16(24'(sum >>> 1));
+    // Addends of the Q3.27 sums: a Q1.15 term with the half LSB that rounds it back to Q1.15,
+    // and an offset, which carries its own rounding
+    function automatic logic signed [29:0] term(input logic signed [15:0] value);
+        return {value[15], value[15], value, 12'h800};
     endfunction
 
-    // next x in Q2.12 from a Q3.27 product and an offset that carries its rounding
-    function automatic logic signed [13:0] next_x(input logic signed [29:0] product,
-                                                  input logic signed [16:0] addend);
-        logic signed [17:0] sum;
+    function automatic logic signed [29:0] aligned(input logic signed [16:0] value);
+        return {value[16], value, 12'h000};
+    endfunction
 
-        sum = 18'(product >>> 12) + 18'(addend);
-        return saturate14(20'(sum >>> 3));
+    localparam logic signed [29:0] ROUND = 30'sh800;
+
+    // Q1.15 and Q2.12 results of the sums
+    function automatic logic signed [15:0] high(input logic signed [29:0] sum);
+        return saturate16(24'(sum >>> 12));
+    endfunction
+
+    function automatic logic signed [13:0] next_x(input logic signed [29:0] sum);
+        return saturate14(20'(sum >>> 15));
     endfunction
 
     // x_12 needs no product, because x_13 = 0
     logic signed [16:0] offset_last;
-    logic signed [13:0] x_start, x_step;
+    logic signed [13:0] x_start, x_step, x_second;
 
     assign offset_last = offset(decisions[23:22], offset_up, offset_zero, offset_down);
     assign x_start     = 14'(offset_last >>> 3);
     assign x_in        = (pass == 0) ? x_start : x;
+    assign x_step      = reverse ? reverse_x : x_in;
 
-    // first step: x_step to x_mid, or in a reverse step the slope and P_k*slope
+    // In a reverse step the first multiplier takes 1.5*alpha3, so it gives half of
+    // 2*alpha2 + 3*alpha3*x, and the second adds alpha1/2, so it gives half the slope.
+    logic signed [15:0] alpha3_reverse, alpha1_reverse;
+
+    assign alpha3_reverse = saturate16(24'(alpha3) + 24'(alpha3 >>> 1));
+    assign alpha1_reverse = alpha1 >>> 1;
+
+    // the chain: x_step to x_mid, then x_mid to x_out
     logic signed [29:0] p [6];
-    logic signed [15:0] horner_first, slope_term, sum_first, horner_second, sum_second;
-    logic signed [13:0] x_second;
-    logic signed [17:0] cubic;
+    logic signed [15:0] horner_first, sum_first, horner_second, sum_second;
 
-    assign x_step       = reverse ? reverse_x : x_in;
-    assign horner_first = horner(p[0], alpha2);
-    assign cubic        = 18'(p[0] >>> 12);
-    assign slope_term   = saturate16(24'(alpha2) + 24'(alpha2) + 24'(cubic) + 24'(cubic <<< 1));
-    assign sum_first    = horner(p[1], alpha1);
-    assign x_mid        = next_x(p[2], offset(first_pair, offset_up, offset_zero, offset_down));
-
-    // second step: x_mid to x_out, or in a reverse step P_k*x, P_k*x^2/2 and P_k*x^3/2
+    assign horner_first  = high(p[0]);
+    assign sum_first     = high(p[1]);
+    assign x_mid         = next_x(p[2]);
     assign x_second      = reverse ? reverse_x : x_mid;
-    assign horner_second = horner(p[3], reverse ? 16'sd0 : alpha2);
-    assign sum_second    = horner(p[4], reverse ? 16'sd0 : alpha1);
-    assign x_out         = next_x(p[5], offset(second_pair, offset_up, offset_zero, offset_down));
+    assign horner_second = high(p[3]);
+    assign sum_second    = high(p[4]);
+    assign x_out         = next_x(p[5]);
 
-    // Multipliers. The recoded side is x everywhere but in the slope product, and only the
-    // last one is lent whole.
-    fercal_mul #(.DROP(12)) unit0 (
-        .a (alpha3),
-        .b (x_step),
+    fercal_mul #(.DROP(8)) unit0 (
+        .a (lend ? lend_a : reverse ? alpha3_reverse : alpha3),
+        .b (lend ? lend_b : x_step),
+        .c (lend ? 30'sd0 : term(alpha2)),
         .p (p[0])
     );
 
     fercal_mul #(.DROP(12)) unit1 (
-        .a (reverse ? slope_term : horner_first),
+        .a (horner_first),
         .b (x_step),
+        .c (term(reverse ? alpha1_reverse : alpha1)),
         .p (p[1])
     );
 
     fercal_mul #(.DROP(12)) unit2 (
         .a (sum_first),
         .b (reverse ? slope_product[15:2] : x_step),
+        .c (reverse ? ROUND : aligned(offset(first_pair, offset_up, offset_zero, offset_down))),
         .p (p[2])
     );
 
     fercal_mul #(.DROP(12)) unit3 (
         .a (reverse ? slope_product : alpha3),
         .b (x_second),
+        .c (reverse ? ROUND : term(alpha2)),
         .p (p[3])
     );
 
     fercal_mul #(.DROP(12)) unit4 (
         .a (horner_second),
         .b (x_second),
+        .c (reverse ? ROUND : term(alpha1)),
         .p (p[4])
     );
 
-    fercal_mul #(.DROP(8)) unit5 (
-        .a (lend ? lend_a : sum_second),
-        .b (lend ? lend_b : x_second),
+    fercal_mul #(.DROP(12)) unit5 (
+        .a (sum_second),
+        .b (x_second),
+        .c (reverse ? {cubic_sum, 11'd0}
+                    : aligned(offset(second_pair, offset_up, offset_zero, offset_down))),
         .p (p[5])
     );
 
@@ -162,14 +183,15 @@ module fercal_filter
         assign product[i] = p[i];
     end
 
-    // output code round((x_1 + 1)*512), clipped
-    function automatic logic [9:0] code_of(input logic signed [13:0] value);
-        logic signed [15:0] scaled;
+    // Output code round((x_1 + 1)*512), clipped, from x_1 in Q2.15 before its rounding to
+    // Q2.12. From Q2.12 an eighth of all values would tie and round up.
+    function automatic logic [9:0] code_of(input logic signed [29:0] sum);
+        logic signed [18:0] scaled;
 
-        scaled = (16'(value) + 16'sd4096 + 16'sd4) >>> 3;
+        scaled = (19'(sum >>> 12) - 19'sd4 + 19'sd32768 + 19'sd32) >>> 6;
         if (scaled < 0)
             return 10'd0;
-        if (scaled > 16'sd1023)
+        if (scaled > 19'sd1023)
             return 10'd1023;
         return scaled[9:0];
     endfunction
@@ -193,7 +215,7 @@ module fercal_filter
             end else if (pass == LAST) begin
                 pass       <= '0;
                 x          <= x_mid;
-                code       <= code_of(x_mid);
+                code       <= code_of(p[2]);
                 code_valid <= 1'b1;
             end else begin
                 pass <= pass + 3'd1;

@@ -1,10 +1,10 @@
 // LMS engine of the test mode. It takes a conversion when the filter starts on it, keeps the
-// x_k that the filter passes through, and then runs the filter's datapath back from x_1 to
-// x_12, one step a clock, summing the gradient of x_1 over each coefficient. With the
-// reference that arrives in the next frame it makes one normalised update, step*error/power
-// times each coefficient's weight and gradient, on the 24-bit coefficients (Q1.23) in the
-// registers. The power, its reciprocal and the five updates run one at a time on the lent
-// multiplier, so an update takes 29 clocks and the engine takes every third conversion.
+// x_k that the filter passes through, and then runs the filter's chain back from x_1 to x_12,
+// one step a clock, summing the gradient of x_1 over each coefficient. With the reference
+// that arrives in the next frame it makes one normalised update, step*error/power times each
+// coefficient's weight and gradient, on the 24-bit coefficients (Q1.23) in the registers.
+// The power, its reciprocal and the five updates run one at a time on the lent multiplier, so
+// an update takes 30 clocks and the engine takes every third conversion.
 `timescale 1ns/1ps
 
 module fercal_lms
@@ -29,6 +29,7 @@ module fercal_lms
     output logic                      reverse,
     output logic signed [13:0]        reverse_x,
     output logic signed [15:0]        slope_product,
+    output logic signed [18:0]        cubic_sum,
     output logic                      lend,
     output logic signed [15:0]        lend_a,
     output logic signed [13:0]        lend_b,
@@ -82,6 +83,7 @@ module fercal_lms
 
     assign reverse_x = (k == LAST_STEP) ? 14'sd0 : xs[k + 4'd1];
     assign direction = step_of(held[2 * (k - 4'd1) +: 2]);
+    assign cubic_sum = gradient[ALPHA3];
 
     // gradient of the coefficient in turn, Q4.12 and Q4.10
     logic [2:0]         index;
@@ -160,24 +162,29 @@ module fercal_lms
             end
         endcase
 
-    // change = error*reciprocal*gradient >> (step shift + power exponent + weight), rounded,
-    // in Q1.23; the product is taken four times larger so the shift is at least 1
+    // change = error*reciprocal*gradient >> (step shift + power exponent + weight), rounded
+    // by the carry into the sum, in Q1.23; the product is taken four times larger so the shift
+    // is at least 1
     logic [5:0]         shift;
     logic signed [31:0] shifted, change;
 
     assign shift   = base + 6'(weight_shift(index));
-    assign shifted = (32'(p[5]) <<< 2) >>> (shift - 6'd1);
-    assign change  = (shifted + 32'sd1) >>> 1;
-    assign value   = saturate24(32'(signed'(state[index])) + change);
-
-    for (genvar j = 0; j < 5; j++) begin : loads
-        assign load[j] = enable && reference_ok && phase == UPDATE && index == 3'(j);
-    end
+    assign shifted = (32'(p[0]) <<< 2) >>> (shift - 6'd1);
+    assign change  = shifted >>> 1;
 
     // error against the reference x = code/2048 - 1, clipped at 1/32 and scaled by 32
-    logic signed [14:0] difference;
+    function automatic logic signed [13:0] error_of(input logic [11:0] code,
+                                                    input logic signed [13:0] rebuilt);
+        logic signed [14:0] difference;
 
-    assign difference = signed'({~reference[11], reference[10:0], 1'b0}) - 15'(x_first);
+        difference = 15'(ripple(32'(signed'({~code[11], code[10:0], 1'b0})), ~32'(rebuilt),
+                                1'b1));
+        if (difference > 15'(ERROR_LIMIT))
+            return 14'(ERROR_LIMIT) <<< 5;
+        if (difference < -15'(ERROR_LIMIT))
+            return -(14'(ERROR_LIMIT) <<< 5);
+        return 14'(difference) <<< 5;
+    endfunction
 
     // values of the conversion in work, no reset needed
     always_ff @(posedge clk) begin
@@ -206,9 +213,21 @@ module fercal_lms
             power         <= '0;
             base          <= '0;
             scaled_error  <= '0;
+            load          <= '0;
+            value         <= '0;
         end else if (!enable) begin
             phase <= IDLE;
-        end else
+            load  <= '0;
+        end else begin
+            // the coefficient in turn, loaded by the registers at the next edge
+            load <= '0;
+            if (phase == UPDATE) begin
+                value <= saturate24(signed'(ripple(32'(signed'(state[index])), change,
+                                                   shifted[0])));
+                if (reference_ok)
+                    load <= 5'(1) << index;
+            end
+
             case (phase)
                 IDLE:
                     if (accept)
@@ -224,27 +243,27 @@ module fercal_lms
                             gradient[j] <= '0;
                     end
 
-                // slope_product is P_k, the product of the slopes of the steps before k
+                // slope_product is P_k, the product of the slopes of the steps before k, and
+                // the chain has added P_k*x^3 to the alpha3 sum
                 REVERSE: begin
-                    slope_product    <= saturate16(24'(p[2] >>> 13));
-                    gradient[ALPHA1] <= gradient[ALPHA1] + 19'(p[3] >>> 11);
-                    gradient[ALPHA2] <= gradient[ALPHA2] + 19'(p[4] >>> 11);
-                    gradient[ALPHA3] <= gradient[ALPHA3] + 19'(p[5] >>> 11);
-                    gradient[GAMMA]  <= gradient[GAMMA] - (19'(slope_product) <<< 1);
+                    slope_product    <= saturate16(24'(p[2] >>> 12));
+                    gradient[ALPHA1] <= gradient[ALPHA1] + (19'(p[3] >>> 12) <<< 1);
+                    gradient[ALPHA2] <= gradient[ALPHA2] + (19'(p[4] >>> 12) <<< 1);
+                    if (k != LAST_STEP)
+                        gradient[ALPHA3] <= 19'(p[5] >>> 11);
+                    gradient[GAMMA]  <= 19'(ripple(32'(gradient[GAMMA]),
+                                                   ~(32'(slope_product) <<< 1), 1'b1));
                     if (direction == 2'sd1)
-                        gradient[BETA] <= gradient[BETA] + (19'(slope_product) <<< 1);
+                        gradient[BETA] <= 19'(ripple(32'(gradient[BETA]),
+                                                     32'(slope_product) <<< 1, 1'b0));
                     else if (direction == -2'sd1)
-                        gradient[BETA] <= gradient[BETA] - (19'(slope_product) <<< 1);
+                        gradient[BETA] <= 19'(ripple(32'(gradient[BETA]),
+                                                     ~(32'(slope_product) <<< 1), 1'b1));
 
                     // the reference of this conversion ends with the next frame's d12
                     if (k == REFERENCE_AT) begin
                         reference_ok <= frame_done && reference_valid && step != '0;
-                        if (difference > 15'(ERROR_LIMIT))
-                            error <= 14'(ERROR_LIMIT) <<< 5;
-                        else if (difference < -15'(ERROR_LIMIT))
-                            error <= -(14'(ERROR_LIMIT) <<< 5);
-                        else
-                            error <= 14'(difference) <<< 5;
+                        error        <= error_of(reference, x_first);
                     end
 
                     k <= k + 4'd1;
@@ -257,14 +276,15 @@ module fercal_lms
 
                 // power in units of 2^-16 from Q8.20 squares
                 POWER: begin
-                    power <= power + 24'(p[5] >>> (6 + weight_shift(index)));
+                    power <= 24'(ripple(32'(power), 32'(p[0] >>> (6 + weight_shift(index))),
+                                        1'b0));
                     k     <= k + 4'd1;
                     if (k == 4'd4)
                         phase <= SCALE;
                 end
 
                 SCALE: begin
-                    scaled_error <= saturate16(24'(p[5] >>> 12));
+                    scaled_error <= saturate16(24'(p[0] >>> 12));
                     base         <= 6'(step_shift) + 6'(lead) - 6'd8;
                     k            <= '0;
                     phase        <= UPDATE;
@@ -279,5 +299,6 @@ module fercal_lms
                 default:
                     phase <= IDLE;
             endcase
+        end
 
 endmodule

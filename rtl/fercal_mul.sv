@@ -1,5 +1,6 @@
-// Signed 16 x 14 multiplier, radix-4 Booth, with the partial-product bits below column DROP
-// left out. b is the recoded operand, so a late operand belongs on a.
+// Signed 16 x 14 multiply-add a*b + c, radix-4 Booth, with the partial-product bits below
+// column DROP left out. c joins the carry-save sum, so it costs no carry-propagate adder. b is
+// the recoded operand, so a late operand belongs on a.
 `timescale 1ns/1ps
 
 module fercal_mul #(
@@ -7,6 +8,7 @@ module fercal_mul #(
 ) (
     input  logic signed [15:0] a,
     input  logic signed [13:0] b,
+    input  logic signed [29:0] c,
     output logic signed [29:0] p
 );
 
@@ -28,15 +30,16 @@ module fercal_mul #(
     localparam logic [29:0] OFFSET = offset_of(DROP);
     localparam logic [29:0] KEEP   = ~((30'd1 << DROP) - 30'd1);
 
-    // The rows are formed and summed in one function, so a simulator evaluates the product
-    // once for each change of its operands.
+    // The rows are formed and summed in one function, so a simulator evaluates the sum once
+    // for each change of its operands.
     function automatic logic [29:0] product_of(input logic [15:0] multiplicand,
-                                               input logic [13:0] multiplier);
+                                               input logic [13:0] multiplier,
+                                               input logic [29:0] addend);
         logic [14:0] recoded;
         logic [29:0] sum;
 
         recoded = {multiplier, 1'b0};
-        sum     = OFFSET;
+        sum     = OFFSET + addend;
         for (int i = 0; i < ROWS; i++) begin
             logic [2:0]  group;
             logic        single, double, negative;
@@ -54,6 +57,6 @@ module fercal_mul #(
         return sum;
     endfunction
 
-    assign p = signed'(product_of(a, b));
+    assign p = signed'(product_of(a, b, c));
 
 endmodule

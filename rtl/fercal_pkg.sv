@@ -29,6 +29,19 @@ package fercal_pkg;
         return value[23:0];
     endfunction
 
+    // Ripple-carry sum of up to 32 bits. It is written out bit by bit for sums off the
+    // critical paths, which the flow would otherwise build as wide and fast prefix adders.
+    function automatic logic [31:0] ripple(input logic [31:0] a, input logic [31:0] b,
+                                           input logic carry);
+        logic [31:0] sum;
+
+        for (int i = 0; i < 32; i++) begin
+            sum[i] = a[i] ^ b[i] ^ carry;
+            carry  = (a[i] & b[i]) | (carry & (a[i] ^ b[i]));
+        end
+        return sum;
+    endfunction
+
     // d - 1 of the pair {hi, lo}, where d = hi + lo
     function automatic logic signed [1:0] step_of(input logic [1:0] pair);
         case (pair)
