@@ -7,6 +7,10 @@ CONFIG := signoff/fercal.toml
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 CORNERS := typ slow_cold fast_hot
 VVP := build/rtl/fercal_seq_cosim.vvp
+LOGIC := rtl/fercal_pkg.sv rtl/fercal_mul.sv rtl/fercal_seq.sv rtl/fercal_filter.sv \
+	rtl/fercal_lms.sv rtl/fercal_regs.sv rtl/fercal_digital.sv
+MODEL ?= model/fercal_model.sv
+MODEL_PARAMS ?= tests/cases/fercal_model_typ.params
 
 .PHONY: all deps rtl stimulus typ corners edges mc crossings test pytest signoff clean
 .PHONY: layout layout-picture extract model sndr datasheet
@@ -20,12 +24,32 @@ deps:
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install -q numpy
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 
-# sequencer for ngspice, built from source
-rtl: $(VVP)
+# sequencer for ngspice, the logic through Yosys, and the logic's testbenches
+rtl: $(VVP) build/rtl/synth.log build/rtl/reset.vvp build/rtl/lms.vvp build/rtl/bench.vvp
 
 $(VVP): rtl/fercal_seq.sv rtl/fercal_seq_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/fercal_seq_cosim.sv rtl/fercal_seq.sv
+
+build/rtl/synth.log: $(LOGIC)
+	@mkdir -p $(dir $@)
+	yosys -q -p "read_slang $(LOGIC); synth -top fercal_digital; tee -q -o $@.part stat"
+	@mv $@.part $@
+
+build/rtl/reset.vvp: $(LOGIC) benches/fercal_reset_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(LOGIC) benches/fercal_reset_tb.sv
+
+build/rtl/lms.vvp: $(LOGIC) benches/fercal_lms_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/fercal_pkg.sv benches/fercal_lms_tb.sv rtl/fercal_mul.sv \
+	    rtl/fercal_filter.sv rtl/fercal_lms.sv
+
+# the testbench around the real-number model, which the rtl bench of the sign-off rebuilds
+build/rtl/bench.vvp: $(LOGIC) $(MODEL) $(MODEL_PARAMS) benches/fercal_digital_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -DFERCAL_MODEL_PARAMS='"$(MODEL_PARAMS)"' -o $@ $(LOGIC) $(MODEL) \
+	    benches/fercal_digital_tb.sv
 
 # generated bench files, committed with their generators
 stimulus: benches/convert_stimulus.inc benches/edges_stimulus.inc benches/switches.sp

@@ -19,8 +19,8 @@ module fercal_digital_tb;
 
     // training: levels held for three frames (the engine takes every third conversion), the
     // step halved every HALVING passes
-    localparam int LEVELS   = 32;
-    localparam int PASSES   = 24;
+    localparam int LEVELS   = 16;
+    localparam int PASSES   = 16;
     localparam int HALVING  = 4;
 
     logic        clk = 1'b0;

@@ -99,9 +99,10 @@ module fercal_filter
 
     localparam logic signed [29:0] ROUND = 30'sh800;
 
-    // Q1.15 and Q2.12 results of the sums
+    // Q1.15 and Q2.12 results of the sums. Only x saturates: the Horner terms stay within
+    // Q1.15 for any map a stage can have, and a saturation there would lengthen the chain.
     function automatic logic signed [15:0] high(input logic signed [29:0] sum);
-        return saturate16(24'(sum >>> 12));
+        return sum[27:12];
     endfunction
 
     function automatic logic signed [13:0] next_x(input logic signed [29:0] sum);

@@ -80,9 +80,11 @@ module fercal_lms
 
     // reverse step k works on x_(k+1), with x_13 = 0, and d_k
     logic signed [1:0] direction;
+    logic [4:0]        pair;
 
     assign reverse_x = (k == LAST_STEP) ? 14'sd0 : xs[k + 4'd1];
-    assign direction = step_of(held[2 * (k - 4'd1) +: 2]);
+    assign pair      = {k - 4'd1, 1'b0};
+    assign direction = step_of(held[pair +: 2]);
     assign cubic_sum = gradient[ALPHA3];
 
     // gradient of the coefficient in turn, Q4.12 and Q4.10
@@ -134,16 +136,21 @@ module fercal_lms
     end
 
     // The step register is taken as a power of two, its leading one, and 0 stops training.
+    function automatic logic [3:0] shift_of(input logic [15:0] value);
+        logic [3:0] result;
+
+        result = 4'd14;
+        for (int position = 0; position < 15; position++)
+            if (value[position])
+                result = 4'(14 - position);
+        if (value[15])
+            result = 4'd0;
+        return result;
+    endfunction
+
     logic [3:0] step_shift;
 
-    always_comb begin
-        step_shift = 4'd14;
-        for (int position = 0; position < 15; position++)
-            if (step[position])
-                step_shift = 4'(14 - position);
-        if (step[15])
-            step_shift = 4'd0;
-    end
+    assign step_shift = shift_of(step);
 
     // lent multiplier: squares of the gradients, error times reciprocal, then the updates
     always_comb

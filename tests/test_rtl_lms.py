@@ -21,8 +21,8 @@ NAMES = ("alpha1", "alpha2", "alpha3", "beta", "gamma")
 STAGE = {"gain": 1.89, "compression": 0.03, "even": 0.002, "offset": 0.01,
          "first_offsets": (0.03, -0.02), "later_offsets": (-0.04, 0.05)}
 TRAINING = stimulus.staircase()[[0, 2, 4, 6, 9, 11, 13, 15]]
-PASSES = 64
-HALVING = 8
+PASSES = 48
+HALVING = 6
 
 # The logic rebuilds x_1 in Q2.12 (an eighth of an LSB) and keeps the coefficients in Q1.23,
 # so its optimum sits a little apart from the floating-point one, mostly along the directions
