@@ -12,7 +12,7 @@ LOGIC := rtl/fercal_pkg.sv rtl/fercal_mul.sv rtl/fercal_seq.sv rtl/fercal_filter
 MODEL ?= model/fercal_model.sv
 MODEL_PARAMS ?= tests/cases/fercal_model_typ.params
 
-.PHONY: all deps rtl stimulus typ corners edges mc crossings test pytest signoff clean
+.PHONY: all deps rtl multiplier stimulus typ corners edges mc crossings test pytest signoff clean
 .PHONY: layout layout-picture extract model sndr datasheet
 
 all: rtl
@@ -44,6 +44,10 @@ build/rtl/lms.vvp: $(LOGIC) benches/fercal_lms_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/fercal_pkg.sv benches/fercal_lms_tb.sv rtl/fercal_mul.sv \
 	    rtl/fercal_filter.sv rtl/fercal_lms.sv
+
+# multiply-add trees, generated and committed
+multiplier:
+	$(PYTHON) rtl/fercal_mul_gen.py rtl/fercal_mul.sv
 
 # the testbench around the real-number model, which the rtl bench of the sign-off rebuilds
 build/rtl/bench.vvp: $(LOGIC) $(MODEL) $(MODEL_PARAMS) benches/fercal_digital_tb.sv
