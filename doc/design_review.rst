@@ -40,7 +40,9 @@ case, the fix carried by the design, and the bench or run that covers it.
      - The calibrated code of conversion 1 came 12 clocks after d12, at 2.25 to 2.4 us, although
        the raw code was in time.
      - The correction filter finishes within 6 clocks of d12, two recursion steps per clock.
-     - The self-checking RTL testbench, once the filter is built (listed in signoff/pending).
+     - ``rtl`` (row ``logic_bench``): every code must come six clocks after the edge that
+       registers its d12, and the first after each power-down release within 2 us (1.91 us at
+       worst in the testbench).
    * - R4
      - Moderate
      - A quarter-width reference pair on VREFP and VREFN is large-signal: at slow_cold one

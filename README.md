@@ -61,6 +61,13 @@ wake count of clocks (a register, 3 by default), and then runs 12-clock frames u
 again. It registers the comparator latches on the rising edge and gives out the raw decisions
 d1 to d12 of every frame.
 
+The correction filter (rtl/fercal_filter.sv) runs the inverse map from d12 back to d1, two steps
+a clock on six multiply-adds, and gives the calibrated code six clocks after d12. In test mode
+the converter streams its raw decisions on dout[1:0], takes one reference code per frame on sdi,
+and an LMS engine on the filter's datapath trains alpha1 to gamma with the same algorithm as
+fercal/lms.py, on every third conversion. The coefficients, the LMS step and the wake count are
+registers on a serial port, reset only at power-on (doc/logic.md).
+
 ## Layout
 
 The residue stage (amplifier, CMFB, clamps and the 32-unit capacitor array) is drawn by one Magic
@@ -112,9 +119,10 @@ on the overdriven frame's memory). The amplifier now runs at 162 uA per side at 
 loop unity-gain frequency of 30.8 MHz and a loop gain of 34.7 dB (30.1 MHz and 37.6 dB at
 slow_cold, 30.9 MHz and 30.3 dB at fast_hot). The wake bench also prints the first conversion's
 error against the settled code (0.125, -0.250 and 0.125 LSB at x = 0.5) and the largest bias
-error at its sampling instant (13.6, 8.4 and 20.9 mV). The SNDR, the model's agreement and the
-logic's rows are not measured, because the model, the correction filter and the flow are not
-built yet. The crossings of the supply and temperature ranges are recorded in doc/crossings.md,
+error at its sampling instant (13.6, 8.4 and 20.9 mV). The SNDR and the model's agreement are
+not measured, because the model is not built yet. The logic's testbench and reset test (rows
+logic_bench and logic_reset) give 0 failures and 0 unknown outputs with the model's typical
+parameters (doc/logic.md); they need model/fercal_model.sv, which comes with the model. The crossings of the supply and temperature ranges are recorded in doc/crossings.md,
 from a run on the first layout and the first bias.
 
 The whole-circuit decks integrate with Gear's method, because the trapezoidal rule's ringing
@@ -144,7 +152,8 @@ with an error otherwise. Other targets:
 | `make layout-picture` | Redraws doc/fercal_stage_layout.png from that GDS. |
 | `make extract` | DRC, LVS, extraction and the extracted stage's bench (signoff/fercal_stage.toml). |
 | `make crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges, once and outside CI, into doc/crossings.md. |
-| `make rtl` | Builds the sequencer for ngspice. |
+| `make rtl` | Builds the sequencer for ngspice, the logic through Yosys, and the logic's testbenches (the testbench around the model needs model/fercal_model.sv). |
+| `make multiplier` | Regenerates rtl/fercal_mul.sv, the filter's multiply-adds, from rtl/fercal_mul_gen.py. |
 | `make stimulus` | Regenerates the generated bench files (the convert and edges inputs and the switch deck). |
 
 `make model`, `make sndr` and `make datasheet` stop with an error, because those parts are not
@@ -154,14 +163,14 @@ built yet (see below).
 
 The project needs `signoff`, the sign-off command installed on these machines, together with
 ngspice 45 with its Icarus bridge (d_cosim, ivlng), Icarus Verilog, Magic, netgen and KLayout
-(which the sign-off runs for DRC, LVS and extraction), GNU make, and Python 3 with numpy and
-pytest. The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off.
+(which the sign-off runs for DRC, LVS and extraction), Yosys with read_slang, GNU make, and
+Python 3 with numpy and pytest. The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Not built yet
 
 `signoff/pending` lists every row that is not met yet, with its best figure, and every part of the
 specification that is not built yet: the real-number model and its agreement with the
-transistors, the correction filter with its LMS engine, test mode and registers, the OpenROAD flow
-of the logic, the SNDR on the model, the datasheet, and two of the four planted faults. It also
+transistors, the OpenROAD flow of the logic, the SNDR on the model, the datasheet, and the planted
+circuit fault that moves a figure of the model. It also
 lists the checks of the design review that are not built yet (doc/design_review.rst).
