@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 CORNERS := typ slow_cold fast_hot
 VVP := build/rtl/fercal_seq_cosim.vvp
 
-.PHONY: all deps rtl stimulus typ corners edges mc crossings test pytest signoff clean
+.PHONY: all deps rtl stimulus typ corners mc crossings test pytest signoff clean
 .PHONY: layout layout-picture extract model sndr datasheet
 
 all: rtl
@@ -28,13 +28,10 @@ $(VVP): rtl/fercal_seq.sv rtl/fercal_seq_cosim.sv
 	iverilog -g2012 -o $@ rtl/fercal_seq_cosim.sv rtl/fercal_seq.sv
 
 # generated bench files, committed with their generators
-stimulus: benches/convert_stimulus.inc benches/edges_stimulus.inc benches/switches.sp
+stimulus: benches/convert_stimulus.inc benches/switches.sp
 
 benches/convert_stimulus.inc: fercal/stimulus.py
 	$(PYTHON) -m fercal.stimulus convert $@
-
-benches/edges_stimulus.inc: fercal/stimulus.py
-	$(PYTHON) -m fercal.stimulus edges $@
 
 benches/switches.sp: benches/switches_gen.py
 	$(PYTHON) benches/switches_gen.py $@
@@ -49,10 +46,6 @@ corners: deps rtl layout
 	@for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) convert --corner $$corner || exit 1; \
 	done
-
-# inputs near both ends, near zero and beyond full scale at every corner, two corners at a time
-edges: deps rtl layout
-	$(SIGNOFF) sim $(CONFIG) edges --corner typ,slow_cold,fast_hot -j 2
 
 # comparator and capacitor-set mismatch, 30 fixed-seed samples; capmatch also at fast_hot,
 # which its CI row leaves out

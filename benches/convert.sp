@@ -1,9 +1,9 @@
-fercal convert: staircase and sine samples through the whole circuit at one corner
+fercal convert: staircase, sine samples and edge inputs through the whole circuit at one corner
 
 .param t_release=200n
 .include $ROOT/benches/fercal_tb.inc
 
-* staircase and sine samples
+* staircase, sine samples, and inputs near the ends, near zero and beyond full scale
 .include $ROOT/benches/convert_stimulus.inc
 
 .save v(avdd) v(xdut.outp) v(xdut.outn) i(vavdd) i(vrefp) i(vcmo) i(vrefn) i(vthh) i(vthl)
@@ -18,9 +18,9 @@ option xtrtol=7
 * Trapezoidal steps of 1 to 2 ns ring on the latched comparators when the sampler releases
 * their inputs, and one such step flipped a latched decision. Gear integration does not ring.
 option method=gear
-tran 2n 24.7u 0 5n
+tran 2n 30.7u 0 5n
 
-* analog power over the 24 whole conversions
+* analog power over the staircase and sine, 24 whole conversions
 let t_first = 583.33e-9
 let t_last = t_first + 24e-6
 let p_avdd = -v(avdd)*i(vavdd)

@@ -27,7 +27,7 @@ option xtrtol=7
 * Trapezoidal steps of 1 to 2 ns ring on the latched comparators when the sampler releases
 * their inputs, and one such step flipped a latched decision. Gear integration does not ring.
 option method=gear
-tran 2n 6.6u 0 5n
+tran 2n 4.5u 0 5n
 
 * power-down current from the transient, reference leakage counted either way
 let i_analog = -i(vavdd) + abs(i(vrefp)) + abs(i(vcmo)) + abs(i(vrefn)) + abs(i(vthh)) + abs(i(vthl))

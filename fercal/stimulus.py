@@ -1,4 +1,4 @@
-"""Stimuli of the whole-circuit benches: the convert staircase and sine, and the edge inputs."""
+"""Stimuli of the benches: the convert staircase, sine and edge inputs, and the residue levels."""
 
 import argparse
 import sys
@@ -38,12 +38,7 @@ def sine():
 
 
 def convert_values():
-    return np.concatenate([staircase(), sine()])
-
-
-def edge_training():
-    """The even staircase levels, on which the convert bench trains for its held-out levels."""
-    return staircase()[0::2]
+    return np.concatenate([staircase(), sine(), edge_inputs()])
 
 
 def edge_inputs():
@@ -55,10 +50,6 @@ def edge_inputs():
     code = 2.0 ** (1 - CODE_BITS)
     return np.array([-1 + code, EDGE_OVER_RANGE, code, -EDGE_OVER_RANGE,
                      1 - 2 * code, -2 * code])
-
-
-def edge_values():
-    return np.concatenate([edge_training(), edge_inputs()])
 
 
 def residue_values():
@@ -122,11 +113,10 @@ def write_include(path, values, positive=("vinp_src", "inp_src", "0"),
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fercal.stimulus")
-    parser.add_argument("bench", choices=["convert", "edges", "residue"])
+    parser.add_argument("bench", choices=["convert", "residue"])
     parser.add_argument("outfile")
     arguments = parser.parse_args(argv)
-    values = {"convert": convert_values, "edges": edge_values,
-              "residue": residue_values}[arguments.bench]()
+    values = {"convert": convert_values, "residue": residue_values}[arguments.bench]()
     write_include(arguments.outfile, values, bench=arguments.bench)
     return 0
 

@@ -34,7 +34,7 @@ def write_decisions(path, decisions, shift_ns=0.0):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_common_mode(path, conversions=24):
+def write_common_mode(path, conversions=30):
     """wrdata columns of a residue whose common mode is 0.55 V except the steps above.
 
     It also jumps at every rising edge and dips after every falling edge, so sampling on the
@@ -85,7 +85,8 @@ def read_coefficients(path):
 def test_clean_record(run_folder, capsys):
     status, figures, _ = run(capsys)
     assert status == 0
-    assert list(figures) == ["staircase_error_lsb", "sine_error_lsb", "cm_spread_mv"]
+    assert list(figures) == ["staircase_error_lsb", "sine_error_lsb", "cm_spread_mv",
+                             "in_range_error_lsb", "clip_shortfall_lsb"]
     assert figures["cm_spread_mv"] == pytest.approx(10.0, abs=1e-3)
 
     # each figure from the coefficients trained on its own levels
@@ -95,7 +96,7 @@ def test_clean_record(run_folder, capsys):
     decisions = stage_decisions()
     values = stimulus.convert_values()
     odd = np.abs(reconstruct(decisions[1:16:2], sets["even_levels"]) - values[1:16:2]) / LSB
-    sine = np.abs(reconstruct(decisions[16:], sets["all_levels"]) - values[16:]) / LSB
+    sine = np.abs(reconstruct(decisions[16:24], sets["all_levels"]) - values[16:24]) / LSB
     assert figures["staircase_error_lsb"] == pytest.approx(odd.max(), abs=1e-4)
     assert figures["sine_error_lsb"] == pytest.approx(sine.max(), abs=1e-4)
     assert figures["staircase_error_lsb"] < 0.5
@@ -140,7 +141,7 @@ def damage(folder, name):
     if name == "no_decisions":
         (folder / "decisions.txt").unlink()
     elif name == "short_decisions":
-        write_decisions(folder / "decisions.txt", decisions[:23])
+        write_decisions(folder / "decisions.txt", decisions[:29])
     elif name == "late_decisions":
         write_decisions(folder / "decisions.txt", decisions, shift_ns=1000.0)
     elif name == "garbled_decisions":
@@ -148,7 +149,7 @@ def damage(folder, name):
     elif name == "no_common_mode":
         (folder / "common_mode.txt").unlink()
     elif name == "short_common_mode":
-        write_common_mode(folder / "common_mode.txt", conversions=23)
+        write_common_mode(folder / "common_mode.txt", conversions=29)
     else:
         shutil.copy(CASES / f"{name}.txt", folder / "common_mode.txt")
     return None
@@ -166,3 +167,64 @@ def test_bad_input_prints_no_figure(run_folder, capsys, monkeypatch, name):
     assert status != 0
     assert figures == {}
     assert error.startswith("post_convert: ")
+
+
+# inputs near the ends, near zero and beyond full scale
+CODE = 2.0**-9
+# positions of the edge inputs in the convert stimulus
+NEGATIVE_END, POSITIVE_OVER, ZERO, NEGATIVE_OVER, POSITIVE_END, BELOW_ZERO = range(24, 30)
+
+
+def test_edges_of_a_clean_record(run_folder, capsys):
+    status, figures, _ = run(capsys)
+    assert status == 0
+    assert figures["in_range_error_lsb"] < 0.5
+    assert figures["clip_shortfall_lsb"] == 0.0
+
+    # even staircase levels, then the six edge inputs
+    table = (run_folder / "edges.txt").read_text().splitlines()
+    assert len(table) == 8 + 6 + 1
+    fields = table[1 + 8 + NEGATIVE_OVER - 24].split()
+    assert fields[0] == str(NEGATIVE_OVER)
+    assert fields[2:4] == ["0", "0"]
+    assert len(fields) == 5 + 12 + 1 + 11
+
+
+def test_code_error_against_the_ideal_code():
+    values = np.array([-1 + 5 * CODE, 0.4 * CODE, 0.6 * CODE])
+    rebuilt = values + np.array([0.25, -1.5, 0.0]) * CODE
+    errors = np.abs(post_convert.code_error_lsb(rebuilt, values))
+    assert errors == pytest.approx([0.25, 1.1, 0.4])
+
+
+def test_clip_shortfall_takes_over_range_inputs_only():
+    assert post_convert.clip_shortfall([1000, 3], [1.05, -1.05]).tolist() == [23, 3]
+    with pytest.raises(ValueError):
+        post_convert.clip_shortfall([1000], [0.99])
+
+
+@pytest.mark.parametrize("shifts", [
+    {NEGATIVE_END: 5.0, ZERO: -3.0}, {NEGATIVE_END: 3.0, ZERO: -5.0},
+    {POSITIVE_END: -5.0, BELOW_ZERO: 3.0}, {POSITIVE_END: -3.0, BELOW_ZERO: 5.0},
+])
+def test_worst_in_range_input(run_folder, capsys, shifts):
+    # Decisions of inputs 3 and 5 codes away stand in for the true ones.
+    values = stimulus.convert_values()
+    decisions = stage_decisions()
+    for n, shift in shifts.items():
+        decisions[n] = convert([values[n] + shift * CODE], **STAGE)[0]
+    write_decisions(run_folder / "decisions.txt", decisions)
+    _, figures, _ = run(capsys)
+    assert figures["in_range_error_lsb"] == pytest.approx(5.0, abs=0.5)
+    assert figures["clip_shortfall_lsb"] == 0.0
+
+
+# codes 973 and 998 are 50 and 25 short of 1023, codes 26 and 51 as far from 0
+@pytest.mark.parametrize("high, low, shortfall", [(0.9, -0.95, 50.0), (0.95, -0.9, 51.0)])
+def test_fold_back_beyond_full_scale(run_folder, capsys, high, low, shortfall):
+    decisions = stage_decisions()
+    decisions[POSITIVE_OVER] = convert([high], **STAGE)[0]
+    decisions[NEGATIVE_OVER] = convert([low], **STAGE)[0]
+    write_decisions(run_folder / "decisions.txt", decisions)
+    _, figures, _ = run(capsys)
+    assert figures["clip_shortfall_lsb"] == pytest.approx(shortfall, abs=1.0)

@@ -1,26 +1,19 @@
 import numpy as np
 import pytest
 
-from fercal import stimulus
-from fercal.residue_bench import cycle_points, read_record
+from fercal import stage_run
+from fercal.residue_bench import THRESHOLDS_V, cycle_points, forced_decisions
 
 
-def record(levels):
-    """A residue that holds n + k/100 volts through clock k of conversion n."""
-    times = np.arange(0.0, stimulus.sample_ns(len(levels)) + 100.0, 0.5)
-    residue = np.zeros_like(times)
-    for n in range(len(levels)):
-        for k in range(1, 12):
-            end = stimulus.sample_ns(n) + k * stimulus.CLOCK_NS
-            held = (times > end - 10.0) & (times <= end + 10.0)
-            residue[held] = n + k / 100
-    return times, residue
+def residues(levels):
+    """n + k/100 volts in cycle k of frame n."""
+    return np.array([[n + k / 100 for k in range(1, 12)] for n in range(len(levels))])
 
 
 def test_cycles_go_to_their_set():
     levels = np.array([0.5, -0.25])
-    decisions = np.tile(np.arange(12) % 3, (2, 1))
-    first, set_a, set_b = cycle_points(levels, decisions, *record(levels))
+    decisions = np.tile(np.arange(11) % 3, (2, 1))
+    first, set_a, set_b = cycle_points(levels, decisions, residues(levels))
 
     assert first[0] == pytest.approx([0.3, -0.15])
     assert first[1] == pytest.approx([0.01, 1.01])
@@ -35,16 +28,18 @@ def test_cycles_go_to_their_set():
     assert len(set_a[0]) == len(set_b[0]) == 10
 
 
-def test_short_record_fails():
+def test_residues_of_the_wrong_shape_fail():
     levels = np.array([0.5, -0.25])
-    times, residue = record(levels)
-    keep = times < stimulus.sample_ns(1) + 500.0
     with pytest.raises(ValueError):
-        cycle_points(levels, np.ones((2, 12), dtype=int), times[keep], residue[keep])
+        cycle_points(levels, np.ones((2, 11), int), residues(levels)[:, :10])
+    with pytest.raises(ValueError):
+        cycle_points(levels, np.ones((2, 11), int), residues(levels)[:1])
 
 
-def test_record_needs_four_columns(tmp_path):
-    path = tmp_path / "residue.txt"
-    path.write_text("0 0.5 0\n1e-9 0.5 0\n")
-    with pytest.raises(ValueError):
-        read_record(path)
+def test_thresholds_alternate():
+    # x = 0.13 is 78 mV: past the 65 mV threshold of even levels, short of the 85 mV of odd ones
+    levels = np.array([0.13, 0.13, -0.13, -0.13])
+    decisions = forced_decisions(levels)
+    assert THRESHOLDS_V == (0.065, 0.085)
+    assert decisions[:, 0].tolist() == [2, 1, 0, 1]
+    assert decisions.shape == (4, stage_run.CYCLES)

@@ -32,7 +32,8 @@ def test_staircase_and_sine_values():
     assert sine[2] == pytest.approx(amplitude * np.sin(2 * np.pi * 18 / 64 + 0.2))
     assert np.all(np.abs(sine) <= amplitude)
     assert np.min(np.diff(np.sort(sine))) > 0.005
-    assert stimulus.convert_values().tolist() == stimulus.staircase().tolist() + sine.tolist()
+    assert stimulus.convert_values().tolist() == (stimulus.staircase().tolist() + sine.tolist()
+                                                  + stimulus.edge_inputs().tolist())
 
 
 def test_residue_instants_precede_the_falling_edges():
@@ -98,23 +99,13 @@ def test_bad_levels_raise(tmp_path):
         stimulus.write_include(tmp_path / "x.inc", [0.1, np.nan])
 
 
-def test_edge_values():
-    values = stimulus.edge_values()
-    training = stimulus.edge_training()
-    assert training.tolist() == stimulus.staircase()[0::2].tolist()
-    assert values[:8].tolist() == training.tolist()
+def test_edge_inputs():
+    edges = stimulus.edge_inputs()
 
     # in-range edges at code centres, over-range 5% out at both ends
-    edges = values[8:]
     codes = (edges + 1) * 512
     inside = np.abs(edges) <= 1
     assert codes[inside] == pytest.approx(np.round(codes[inside]), abs=1e-9)
     assert sorted(np.round(codes[inside]).astype(int).tolist()) == [1, 510, 513, 1022]
     assert sorted(edges[~inside].tolist()) == [-1.05, 1.05]
     assert not inside[1] and not inside[3]
-
-
-def test_edges_include_is_up_to_date(tmp_path):
-    reference = tmp_path / "reference.inc"
-    stimulus.write_include(reference, stimulus.edge_values(), bench="edges")
-    assert (ROOT / "benches" / "edges_stimulus.inc").read_text() == reference.read_text()
