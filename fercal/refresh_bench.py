@@ -132,8 +132,37 @@ def sndr_estimate_db(noise_v, other_v=OTHER_THERMAL_V):
     return float(20 * np.log10(SINE_RMS_V / total))
 
 
+def measure(folder, root, header, netlist, temp_c):
+    """One stage run at this corner; the refresh's figures, noise as a kT/C estimate."""
+    folder = Path(folder)
+    inputs, decisions = frames()
+    step_ns = stimulus.sample_ns(GATE_FRAME) + INJECT_AFTER_NS
+    extra = INJECTION.format(at=f"{step_ns:.3f}", end=f"{step_ns + 1:.3f}",
+                             step=INJECT_STEP_V, minus=-INJECT_STEP_V, cap=INJECT_F)
+    measures = MEASURES.format(before=f"{step_ns - 2:.3f}", after=f"{step_ns + 8:.3f}")
+    stage_run.write_deck(folder, root, header, netlist, inputs, decisions, extra=extra,
+                         saves="v(xstage.gnp) v(xstage.gnn)", measures=measures)
+    stage_run.simulate(folder)
+    text = (folder / "stage.log").read_text(errors="replace")
+    gate_difference = read_printed(text, "gate_difference")
+    times_ns, residue_v = stage_run.read_record(folder / "residue.txt")
+    residues = stage_run.residues_at(times_ns, residue_v, len(inputs))[1:]
+    gate_cap = node_capacitance(gate_difference)
+
+    per_volt, gains = sensitivity(residues, gate_difference, INPUT_STEP_X * INPUT_FULL_SCALE_V)
+    referred = input_referred(per_volt, gains)
+    gate_noise_v = kt_c_difference(temp_c, gate_cap)
+    noise_v = abs(referred) * gate_noise_v
+    return {"residue_per_mv_first": per_volt[0], "residue_per_mv_set_b": per_volt[1],
+            "residue_per_mv_set_a": per_volt[2], "gain_first": gains[0],
+            "gain_set_b": gains[1], "gain_set_a": gains[2],
+            "gate_step_mv": gate_difference * 1e3, "gate_cap_ff": gate_cap * 1e15,
+            "input_per_mv": referred, "gate_noise_uv": gate_noise_v * 1e6,
+            "noise_uv": noise_v * 1e6, "noise_lsb": noise_v / LSB_V,
+            "sndr_estimate_db": sndr_estimate_db(noise_v)}
+
+
 def main():
-    root = Path.cwd()
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -143,44 +172,15 @@ def main():
         print(f"refresh: environment: {error}", file=sys.stderr)
         return 2
 
-    inputs, decisions = frames()
-    step_ns = stimulus.sample_ns(GATE_FRAME) + INJECT_AFTER_NS
-    extra = INJECTION.format(at=f"{step_ns:.3f}", end=f"{step_ns + 1:.3f}",
-                             step=INJECT_STEP_V, minus=-INJECT_STEP_V, cap=INJECT_F)
-    measures = MEASURES.format(before=f"{step_ns - 2:.3f}", after=f"{step_ns + 8:.3f}")
     try:
-        stage_run.write_deck(folder, root, header, netlist, inputs, decisions, extra=extra,
-                             saves="v(xstage.gnp) v(xstage.gnn)", measures=measures)
-        stage_run.simulate(folder)
-        text = (folder / "stage.log").read_text(errors="replace")
-        gate_difference = read_printed(text, "gate_difference")
-        times_ns, residue_v = stage_run.read_record(folder / "residue.txt")
-        residues = stage_run.residues_at(times_ns, residue_v, len(inputs))[1:]
-        gate_cap = node_capacitance(gate_difference)
-
-        per_volt, gains = sensitivity(residues, gate_difference,
-                                      INPUT_STEP_X * INPUT_FULL_SCALE_V)
-        referred = input_referred(per_volt, gains)
-        gate_noise_v = kt_c_difference(temp_c, gate_cap)
-        noise_v = abs(referred) * gate_noise_v
+        figures = measure(folder, Path.cwd(), header, netlist, temp_c)
     except (RuntimeError, ValueError) as error:
         print(f"refresh: {error}", file=sys.stderr)
         return 1
 
-    print(f"residue_per_mv_first = {per_volt[0]:.3f}")
-    print(f"residue_per_mv_set_b = {per_volt[1]:.3f}")
-    print(f"residue_per_mv_set_a = {per_volt[2]:.3f}")
-    print(f"gain_first = {gains[0]:.4f}")
-    print(f"gain_set_b = {gains[1]:.4f}")
-    print(f"gain_set_a = {gains[2]:.4f}")
-    print(f"gate_step_mv = {gate_difference * 1e3:.3f}")
-    print(f"gate_cap_ff = {gate_cap * 1e15:.1f}")
-    print(f"input_per_mv = {referred:.3f}")
-    print("note: noise_uv, noise_lsb and sndr_estimate_db are estimates from kT/C")
-    print(f"gate_noise_uv = {gate_noise_v * 1e6:.1f}")
-    print(f"noise_uv = {noise_v * 1e6:.1f}")
-    print(f"noise_lsb = {noise_v / LSB_V:.4f}")
-    print(f"sndr_estimate_db = {sndr_estimate_db(noise_v):.2f}")
+    print("note: gate_noise_uv, noise_uv, noise_lsb and sndr_estimate_db are estimates from kT/C")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 
