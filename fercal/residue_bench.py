@@ -16,16 +16,38 @@ from fercal.fit import RESIDUE_FULL_SCALE_V, fit_residue
 INPUT_FULL_SCALE_V = 0.6
 
 # Decisions come from an ideal chain with thresholds of 65 and 85 mV on alternate levels, so the
-# fit covers the stage inputs that comparators 10 mV off their nominal 75 mV would leave.
+# fit covers the stage inputs that comparators 10 mV off their nominal 75 mV would leave. The
+# chain's gain is near the stage's own, because forced decisions let any gain error double every
+# cycle; where the residues have run away all the same, the points are left out below.
 THRESHOLDS_V = (0.065, 0.085)
+CHAIN_GAIN = 1.95
+
+# A point counts if its decision is one that comparators within 35 mV of +-75 mV could take on its
+# stage input, and that input lies inside the stage's range.
+THRESHOLD_V = 0.075
+THRESHOLD_SPREAD_V = 0.035
 
 
 def forced_decisions(levels):
     decisions = np.zeros((len(levels), stage_run.CYCLES), int)
     for n, x in enumerate(levels):
         threshold = THRESHOLDS_V[n % len(THRESHOLDS_V)]
-        decisions[n] = stage_run.ideal_decisions([x], threshold_v=threshold)[0]
+        decisions[n] = stage_run.ideal_decisions([x], gain=CHAIN_GAIN, threshold_v=threshold)[0]
     return decisions
+
+
+def operating_points(stage_input_v, stage_output_v, decisions, input_range_v):
+    """The points of one group that a converter can reach, as three arrays."""
+    stage_input_v = np.asarray(stage_input_v, dtype=float)
+    stage_output_v = np.asarray(stage_output_v, dtype=float)
+    decisions = np.asarray(decisions)
+    low = THRESHOLD_V - THRESHOLD_SPREAD_V
+    high = THRESHOLD_V + THRESHOLD_SPREAD_V
+    reachable = np.where(decisions == 2, stage_input_v > low,
+                         np.where(decisions == 0, stage_input_v < -low,
+                                  np.abs(stage_input_v) < high))
+    keep = reachable & (np.abs(stage_input_v) <= input_range_v)
+    return stage_input_v[keep], stage_output_v[keep], decisions[keep]
 
 
 def cycle_points(levels, decisions, residues):
@@ -70,8 +92,10 @@ def main():
         groups = cycle_points(levels, decisions, residues)
         scales = (INPUT_FULL_SCALE_V, RESIDUE_FULL_SCALE_V, RESIDUE_FULL_SCALE_V)
         results = {}
+        groups = [operating_points(*group, scale) for group, scale in zip(groups, scales)]
         for name, (stage_in, stage_out, decisions), scale in zip(
                 ("first", "set_a", "set_b"), groups, scales):
+            print(f"points_{name} = {stage_in.size}")
             coefficients, rms_lsb = fit_residue(stage_in, stage_out, decisions, scale)
             results[name] = rms_lsb
             print(f"fit_{name}_lsb = {rms_lsb:.4f}")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from fercal import stage_run
-from fercal.residue_bench import THRESHOLDS_V, cycle_points, forced_decisions
+from fercal.residue_bench import THRESHOLDS_V, cycle_points, forced_decisions, operating_points
 
 
 def residues(levels):
@@ -43,3 +43,16 @@ def test_thresholds_alternate():
     assert THRESHOLDS_V == (0.065, 0.085)
     assert decisions[:, 0].tolist() == [2, 1, 0, 1]
     assert decisions.shape == (4, stage_run.CYCLES)
+
+
+def test_operating_points_keep_reachable_decisions():
+    stage_input = [0.05, 0.03, -0.05, -0.03, 0.10, 0.12, 0.31, 0.2]
+    decisions = [2, 2, 0, 0, 1, 1, 2, 2]
+    kept_in, kept_out, kept_decisions = operating_points(stage_input, np.arange(8.0), decisions,
+                                                         0.3)
+    # 0.03 is below the lowest +75 mV threshold, 0.12 above the highest, 0.31 out of range
+    assert kept_in.tolist() == [0.05, -0.05, 0.10, 0.2]
+    assert kept_out.tolist() == [0.0, 2.0, 4.0, 7.0]
+    assert kept_decisions.tolist() == [2, 0, 1, 2]
+    # the first cycle's range is the 0.6 V input full scale
+    assert operating_points([0.5], [0.0], [2], 0.6)[0].tolist() == [0.5]
