@@ -4,11 +4,12 @@ import argparse
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from fercal import model_params
+from fercal import model_noise, model_params
 from fercal.model_params import DECISIONS, SETS, Parameters, Table
 
 FULL_SCALE_V = 0.6
@@ -17,15 +18,18 @@ THRESHOLD_V = 0.075
 RESIDUE_CYCLES = 11
 BOLTZMANN = 1.380649e-23
 
+FIT_CONVERSIONS = 24
 TABLE_POINTS = 65
 MAX_DEGREE = 7
 RESIDUE_LIMIT_V = 0.32
 FIT_LIMIT_MV = 0.1
 NOISE_SEED = 1
 
-# What the fit knows of the circuit beyond the block runs: each capacitor of a set is
-# 1 pF per side at nominal, and the NMOS gates settle through a transmission gate.
 NOMINAL_CAP_F = 1.0e-12
+
+# Input tracking: the input switch's worst on-resistance over its range (0.45 kOhm at
+# slow_cold) and the 50 ohm source on 1 pF. It leaves e^-80 of the last level after a high half.
+TRACK_TAU_NS = 0.5
 
 
 def ideal_stage(set_name, decisions, x):
@@ -113,21 +117,48 @@ def residue_points(inputs_x, decisions, residues, limit_v=RESIDUE_LIMIT_V):
     return {name: tuple(np.array(part) for part in parts) for name, parts in points.items()}
 
 
-def fit_table(x, y, points=TABLE_POINTS, max_degree=MAX_DEGREE):
-    """Polynomial through scattered residues of one set and decision, tabulated on a grid."""
+def set_gain(set_name):
+    return 1.0 if set_name == "first" else 2.0
+
+
+def fit_set(set_name, x, d, y, points=TABLE_POINTS, max_degree=MAX_DEGREE):
+    """Tables of one set for the three decisions, from scattered residues.
+
+    Every decision shares one amplifier, so the residue is fitted as one polynomial of the
+    charge that the set puts on the summing node, q = g x - (d - 1) 0.3 V, with an offset and
+    a slope of its own for each decision (its reference level and switch). Each decision's
+    table spans the stage inputs seen with that decision.
+    """
     x = np.asarray(x, dtype=float)
+    d = np.asarray(d)
     y = np.asarray(y, dtype=float)
-    if x.size < 4:
-        raise ValueError(f"only {x.size} residues to tabulate, need 4")
-    low, high = x.min(), x.max()
-    if not high - low > 1e-3:
-        raise ValueError("residues span less than 1 mV of stage input")
-    degree = min(max_degree, x.size // 3)
-    middle, half = (high + low) / 2, (high - low) / 2
-    coefficients = np.polynomial.polynomial.polyfit((x - middle) / half, y, degree)
-    grid = np.linspace(low, high, points)
-    values = np.polynomial.polynomial.polyval((grid - middle) / half, coefficients)
-    return Table(low, grid[1] - grid[0], values)
+    q = set_gain(set_name) * x - (d - 1) * DAC_STEP_V
+    for decision in DECISIONS:
+        chosen = x[d == decision]
+        if chosen.size < 3 or np.ptp(chosen) < 1e-3:
+            raise ValueError(f"set {set_name}: decision {decision} has {chosen.size} residues "
+                             "over less than 1 mV, too few to tabulate")
+    degree = int(min(max_degree, (x.size - 6) // 3 + 1))
+    if degree < 2:
+        raise ValueError(f"set {set_name}: {x.size} residues are too few")
+
+    def columns(q, d):
+        shared = [q**j for j in range(2, degree + 1)]
+        own = [(d == decision) * power for decision in DECISIONS for power in (np.ones_like(q), q)]
+        return np.column_stack(shared + own)
+
+    solution, _, rank, _ = np.linalg.lstsq(columns(q, d), y, rcond=None)
+    if rank < 6 + degree - 1:
+        raise ValueError(f"set {set_name}: residues do not determine the fit")
+
+    tables = {}
+    for decision in DECISIONS:
+        chosen = x[d == decision]
+        grid = np.linspace(chosen.min(), chosen.max(), points)
+        grid_q = set_gain(set_name) * grid - (decision - 1) * DAC_STEP_V
+        values = columns(grid_q, np.full(points, decision)) @ solution
+        tables[decision] = Table(grid[0], grid[1] - grid[0], values)
+    return tables
 
 
 def fit_tables(points):
@@ -136,13 +167,9 @@ def fit_tables(points):
     errors = []
     for set_name in SETS:
         x, d, y = points[set_name]
-        for decision in DECISIONS:
-            chosen = d == decision
-            try:
-                table = fit_table(x[chosen], y[chosen])
-            except ValueError as error:
-                raise ValueError(f"set {set_name}, decision {decision}: {error}") from None
+        for decision, table in fit_set(set_name, x, d, y).items():
             tables[(set_name, decision)] = table
+            chosen = d == decision
             errors.append(table(x[chosen]) - y[chosen])
     errors = np.concatenate(errors)
     return tables, float(np.sqrt(np.mean(errors**2)))
@@ -206,6 +233,62 @@ def synthetic_parameters(conversions=48):
     return parameters, error_v
 
 
+def environment():
+    try:
+        return {
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "dvdd": float(os.environ["SIGNOFF_DVDD"]),
+            "describe": (f"{os.environ['SIGNOFF_CORNER']} ({os.environ['SIGNOFF_PROCESS']}, "
+                         f"{os.environ['SIGNOFF_VDD']} V, {os.environ['SIGNOFF_TEMP']} C)"),
+        }
+    except KeyError as missing:
+        raise RuntimeError(f"{missing} is not set; run this through signoff") from None
+
+
+def fit_corner(folder, root, header, netlist, temperature_c, dvdd, conversions=FIT_CONVERSIONS):
+    """Model parameters from stage runs and the noise run at one corner.
+
+    Returns the parameters, the tables' rms error in V, and the noise run's figures.
+    """
+    from fercal import stage_run
+
+    folder = Path(folder)
+    inputs_x, decisions = sweep(conversions)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        noise_job = pool.submit(model_noise.run, folder / "noise", root, header, netlist, dvdd)
+        (folder / "fit").mkdir(parents=True, exist_ok=True)
+        residues = stage_run.run_stage(folder / "fit", header, netlist, inputs_x, decisions,
+                                       root=root)
+        refresh = stage_run.refresh_offsets(folder / "refresh", header, netlist, root=root)
+        noise = noise_job.result()
+
+    tables, error_v = fit_tables(residue_points(inputs_x, decisions, residues))
+    parameters = assemble(tables, temperature_c + 273.15, TRACK_TAU_NS, noise["cap_f"],
+                          noise["sum_cap_f"], noise["amplifier_noise_v"],
+                          refresh["gate_cap_f"], refresh["sensitivity"])
+    return parameters, error_v, noise
+
+
+def print_figures(parameters, error_v, noise):
+    """Figures of a fit. The noise figures are estimates from .noise and kT/C."""
+    scalars = parameters.scalars
+    refresh_v = math.sqrt(2 * kt(scalars["temperature_k"]) / scalars["refresh_gate_cap_f"])
+    print(f"table_fit_rms_mv = {error_v * 1e3:.4f}")
+    print(f"amplifier_noise_estimate_uv = {noise['amplifier_noise_v'] * 1e6:.1f}")
+    print(f"input_noise_estimate_uv = {scalars['input_noise_v'] * 1e6:.1f}")
+    print(f"cycle_noise_estimate_uv = {scalars['cycle_noise_v'] * 1e6:.1f}")
+    print(f"refresh_gate_noise_estimate_uv = {refresh_v * 1e6:.1f}")
+    print(f"cap_ff = {noise['cap_f'] * 1e15:.1f}")
+    print(f"sum_cap_ff = {noise['sum_cap_f'] * 1e15:.1f}")
+    if error_v * 1e3 > FIT_LIMIT_MV:
+        print(f"model_fit: the tables miss the stage runs by {error_v * 1e3:.4f} mV rms, "
+              f"more than {FIT_LIMIT_MV} mV", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--synthetic", metavar="FILE",
@@ -219,7 +302,19 @@ def main(argv=None):
                            "2% gain error and a small cubic, not a transistor fit")
         print(f"table_fit_rms_mv = {error_v * 1e3:.4f}")
         return 0
-    parser.error("nothing to do")
+
+    try:
+        env = environment()
+        parameters, error_v, noise = fit_corner(env["folder"], Path.cwd(), env["header"],
+                                                env["netlist"], env["temp"], env["dvdd"])
+    except (RuntimeError, ValueError) as error:
+        print(f"model_fit: {error}", file=sys.stderr)
+        return 1
+    model_params.write(env["folder"] / "fercal_model.params", parameters,
+                       f"Generated by fercal/model_fit.py at corner {env['describe']} from stage "
+                       "runs of the signed-off netlist")
+    print_figures(parameters, error_v, noise)
+    return 0 if error_v * 1e3 <= FIT_LIMIT_MV else 1
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 // fercal_seq around the real-number model: converts one input per frame and logs decisions and
 // residues. With +forced=FILE the sequencer gets d1 to d11 of each frame from the file in
-// place of the model's comparators, as the transistor runs of the stage have them. The model's
+// place of the model's comparators, as the transistor runs of the stage have them, and with
+// +stage_inputs=FILE each amplifying set starts from the given stage input (in volts, cycles
+// 2 to 11 of each frame) in place of what it sampled. The model's
 // parameters are read from fercal_model.params in the working folder, because Icarus cannot
 // hand a string parameter down to an instance.
 `timescale 1ns/1ps
@@ -25,6 +27,8 @@ module fercal_model_tb;
 
     real inputs [0:MAX_FRAMES-1];
     int forced [0:MAX_FRAMES-1][0:10];
+    real stage_inputs [0:MAX_FRAMES-1][2:11];
+    logic use_stage_inputs = 1'b0;
     int frames = 0;
     int frame_index = -1;
     int logged = 0;
@@ -91,6 +95,21 @@ module fercal_model_tb;
             $fclose(file);
         end
 
+        if ($value$plusargs("stage_inputs=%s", path)) begin
+            use_stage_inputs = 1'b1;
+            file = $fopen(path, "r");
+            if (file == 0)
+                $fatal(1, "fercal_model_tb: cannot open %s", path);
+            for (int n = 0; n < frames; n++)
+                for (int k = 2; k <= 11; k++) begin
+                    got = $fscanf(file, "%f", value);
+                    stage_inputs[n][k] = value;
+                    if (got != 1)
+                        $fatal(1, "fercal_model_tb: %s: need 10 stage inputs per input", path);
+                end
+            $fclose(file);
+        end
+
         if (!$value$plusargs("decisions=%s", path))
             path = "decisions.txt";
         decision_file = $fopen(path, "w");
@@ -120,6 +139,16 @@ module fercal_model_tb;
             d = cycle < 11 ? forced[frame_index][cycle] : 1;
             forced_hi = d == 2;
             forced_lo = d >= 1;
+        end
+
+    // stage input of the amplifying set, placed well inside its amplify phase
+    always @(posedge clk)
+        if (use_stage_inputs && frame_index >= 0 && frame_index < frames) begin
+            #1.0;
+            if (sequencer.cycle >= 2 && sequencer.cycle[0])
+                model.held_a = stage_inputs[frame_index][sequencer.cycle];
+            else if (sequencer.cycle >= 2)
+                model.held_b = stage_inputs[frame_index][sequencer.cycle];
         end
 
     always @(model.residue_done)
