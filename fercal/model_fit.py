@@ -254,7 +254,13 @@ def fit_corner(folder, root, header, netlist, temperature_c, dvdd, conversions=F
 
     Returns the parameters, the tables' rms error in V, and the noise run's figures.
     """
-    from fercal import stage_run
+    try:
+        from fercal import stage_run
+    except ImportError:
+        raise RuntimeError("the stage runs (fercal/stage_run.py) are not in this tree") from None
+    for name in ("run_stage", "refresh_offsets"):
+        if not hasattr(stage_run, name):
+            raise RuntimeError(f"fercal/stage_run.py has no {name}()")
 
     folder = Path(folder)
     inputs_x, decisions = sweep(conversions)
