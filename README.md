@@ -147,8 +147,31 @@ with an error otherwise. Other targets:
 | `make rtl` | Builds the sequencer for ngspice. |
 | `make stimulus` | Regenerates the generated bench files (the convert and edges inputs and the switch deck). |
 
-`make model`, `make sndr` and `make datasheet` stop with an error, because those parts are not
-built yet (see below).
+| `make model` | Fits the real-number model's parameters at every corner from stage runs and a noise run, and rewrites `tests/cases/fercal_model_typ.params` from the typical fit. |
+| `make sndr` | The sndr bench at every corner: a -1 dBFS sine near Nyquist on the model, trained by fercal's LMS at that corner. |
+
+`make datasheet` stops with an error, because the datasheet is not built yet (see below).
+
+## Model
+
+model/fercal_model.sv is a real-number model of the sampler, the stage and the comparators. It
+takes VIN in volts and the sequencer's control vector, and gives the two comparator latches. Each
+residue is read from a table of transistor residues for its set (the first cycle at gain 1, set A
+or set B) and decision, linear between 65 points. The tables come from a fit of stage runs with
+forced decisions, one polynomial of the summing-node charge per set with an offset and a slope
+for each decision, which may miss the runs by at most 0.1 mV rms. Noise is drawn from a fixed
+seed, and every noise figure is an estimate, because ngspice has no periodic noise analysis.
+
+| Term | Where it comes from | Applied |
+|---|---|---|
+| Input kT/C | Cs + Cf per side on the top plate, read through Cf | each input sample |
+| Cycle noise | amplifier output noise from .noise (100 kHz to 10 GHz, sparse solver), tracking-set and summing-node kT/C | each residue |
+| Gate refresh | sqrt(2kT/Cgate) between the NMOS gates, times the residue per volt of that difference | drawn at each refresh, added to every residue of the conversion |
+| Comparators | thresholds +75 mV and -75 mV | every decision |
+
+The parameter file has one `name = value` per line, and its first line says what wrote it. The
+sndr bench trains the coefficients with fercal/lms.py, the same algorithm as the logic's LMS
+engine, on 512 random inputs with 12-bit references, and measures a 4096-sample sine.
 
 ## Tools
 
