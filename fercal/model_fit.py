@@ -4,12 +4,11 @@ import argparse
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from fercal import model_noise, model_params
+from fercal import model_noise, model_params, refresh_bench, stage_run
 from fercal.model_params import DECISIONS, SETS, Parameters, Table
 
 FULL_SCALE_V = 0.6
@@ -18,14 +17,14 @@ THRESHOLD_V = 0.075
 RESIDUE_CYCLES = 11
 BOLTZMANN = 1.380649e-23
 
-FIT_CONVERSIONS = 24
-TABLE_POINTS = 65
-MAX_DEGREE = 7
+TABLE_POINTS = 129
+MAX_DEGREE = 5
 RESIDUE_LIMIT_V = 0.32
 FIT_LIMIT_MV = 0.1
 NOISE_SEED = 1
 
 NOMINAL_CAP_F = 1.0e-12
+NOMINAL_GATE_CAP_F = 1.25e-12
 
 # Input tracking: the input switch's worst on-resistance over its range (0.45 kOhm at
 # slow_cold) and the 50 ohm source on 1 pF. It leaves e^-80 of the last level after a high half.
@@ -68,21 +67,38 @@ def cycle_set(k):
     return "b" if k % 2 else "a"
 
 
-def sweep(count, seed=7):
-    """Inputs and forced decisions of the fit runs.
+# First-cycle input and decision of each fit frame, spread over the summing-node charge that
+# the first cycle can leave
+FIRST_CYCLES = ((-0.85, 0), (-0.2, 1), (0.25, 1), (0.8, 2))
 
-    The comparators of the chain get thresholds drawn anywhere in the redundancy window, so that
-    each decision is seen over most of its possible input range.
-    """
+# The forced decisions of a fit frame come from a chain predicted with thresholds drawn between
+# 20 and 130 mV and every residue 2.5% under the ideal one, as the stage runs give at typ. A
+# prediction at the ideal gain pushes the later cycles of a frame out of the swing sooner.
+PREDICTED_SCALE = 0.975
+THRESHOLD_RANGE_V = (0.02, 0.13)
+
+# The first frame of a run follows the wake on a bias that is still settling, so every run
+# starts with one frame that no figure uses.
+WARM_UP_FRAMES = 1
+
+
+def sweep(seed=3):
+    """Inputs and forced decisions of the fit frames, the warm-up frame first."""
     rng = np.random.default_rng(seed)
-    inputs_x = np.linspace(-0.97, 0.97, count)
-    thresholds = np.empty((count, RESIDUE_CYCLES, 2))
-    thresholds[..., 0] = rng.uniform(0.0, 0.15, (count, RESIDUE_CYCLES))
-    thresholds[..., 1] = rng.uniform(-0.15, 0.0, (count, RESIDUE_CYCLES))
-    thresholds[:, 0, 0] = rng.uniform(0.0, 0.3, count)
-    thresholds[:, 0, 1] = rng.uniform(-0.3, 0.0, count)
-    decisions, _ = chain(inputs_x, ideal_stage, thresholds)
-    return inputs_x, decisions
+    inputs_x = np.array([x for x, _ in FIRST_CYCLES])
+    decisions = np.zeros((inputs_x.size, RESIDUE_CYCLES), dtype=int)
+    v = np.empty(inputs_x.size)
+    for n, (x, decision) in enumerate(FIRST_CYCLES):
+        decisions[n, 0] = decision
+        v[n] = PREDICTED_SCALE * (x * FULL_SCALE_V - (decision - 1) * DAC_STEP_V)
+    for k in range(1, RESIDUE_CYCLES):
+        threshold = rng.uniform(*THRESHOLD_RANGE_V, inputs_x.size)
+        d = np.where(v > threshold, 2, np.where(v < -threshold, 0, 1))
+        decisions[:, k] = d
+        v = PREDICTED_SCALE * (2 * v - (d - 1) * DAC_STEP_V)
+    warm_x = np.zeros(WARM_UP_FRAMES)
+    warm_decisions = np.ones((WARM_UP_FRAMES, RESIDUE_CYCLES), dtype=int)
+    return np.concatenate([warm_x, inputs_x]), np.vstack([warm_decisions, decisions])
 
 
 def residue_points(inputs_x, decisions, residues, limit_v=RESIDUE_LIMIT_V):
@@ -121,58 +137,65 @@ def set_gain(set_name):
     return 1.0 if set_name == "first" else 2.0
 
 
-def fit_set(set_name, x, d, y, points=TABLE_POINTS, max_degree=MAX_DEGREE):
-    """Tables of one set for the three decisions, from scattered residues.
+def charge(set_name, decisions, x):
+    return set_gain(set_name) * np.asarray(x, dtype=float) - (np.asarray(decisions) - 1) * DAC_STEP_V
 
-    Every decision shares one amplifier, so the residue is fitted as one polynomial of the
-    charge that the set puts on the summing node, q = g x - (d - 1) 0.3 V, with an offset and
-    a slope of its own for each decision (its reference level and switch). Each decision's
-    table spans the stage inputs seen with that decision.
+
+def table_range(set_name, decision):
+    """Stage inputs over which a decision leaves the summing-node charge within the swing."""
+    centre = (decision - 1) * DAC_STEP_V
+    gain = set_gain(set_name)
+    return (centre - RESIDUE_LIMIT_V) / gain, (centre + RESIDUE_LIMIT_V) / gain
+
+
+def design_columns(group, decisions, q, degree):
+    """Columns of the joint fit for points of one set.
+
+    One amplifier serves every set, so the terms in q^2 and above are shared. Each set has a
+    slope of its own (its capacitor ratio), and an offset for each decision (reference level and
+    switch charge). The decision does not change the feedback factor, so it gets no slope.
     """
-    x = np.asarray(x, dtype=float)
-    d = np.asarray(d)
-    y = np.asarray(y, dtype=float)
-    q = set_gain(set_name) * x - (d - 1) * DAC_STEP_V
-    for decision in DECISIONS:
-        chosen = x[d == decision]
-        if chosen.size < 3 or np.ptp(chosen) < 1e-3:
-            raise ValueError(f"set {set_name}: decision {decision} has {chosen.size} residues "
-                             "over less than 1 mV, too few to tabulate")
-    degree = int(min(max_degree, (x.size - 6) // 3 + 1))
-    if degree < 2:
-        raise ValueError(f"set {set_name}: {x.size} residues are too few")
-
-    def columns(q, d):
-        shared = [q**j for j in range(2, degree + 1)]
-        own = [(d == decision) * power for decision in DECISIONS for power in (np.ones_like(q), q)]
-        return np.column_stack(shared + own)
-
-    solution, _, rank, _ = np.linalg.lstsq(columns(q, d), y, rcond=None)
-    if rank < 6 + degree - 1:
-        raise ValueError(f"set {set_name}: residues do not determine the fit")
-
-    tables = {}
-    for decision in DECISIONS:
-        chosen = x[d == decision]
-        grid = np.linspace(chosen.min(), chosen.max(), points)
-        grid_q = set_gain(set_name) * grid - (decision - 1) * DAC_STEP_V
-        values = columns(grid_q, np.full(points, decision)) @ solution
-        tables[decision] = Table(grid[0], grid[1] - grid[0], values)
-    return tables
+    shared = [q**j for j in range(2, degree + 1)]
+    own = []
+    for set_name in SETS:
+        in_set = np.full(q.shape, float(group == set_name))
+        own.extend(in_set * (decisions == decision) for decision in DECISIONS)
+        own.append(in_set * q)
+    return np.column_stack(shared + own)
 
 
-def fit_tables(points):
-    """Tables of every set and decision, and the rms error of the tables at the points in V."""
-    tables = {}
-    errors = []
+def fit_tables(points, points_per_table=TABLE_POINTS, max_degree=MAX_DEGREE):
+    """Tables of every set and decision, and the rms error of the fit at the points in V."""
+    columns, targets = [], []
     for set_name in SETS:
         x, d, y = points[set_name]
-        for decision, table in fit_set(set_name, x, d, y).items():
-            tables[(set_name, decision)] = table
-            chosen = d == decision
-            errors.append(table(x[chosen]) - y[chosen])
-    errors = np.concatenate(errors)
-    return tables, float(np.sqrt(np.mean(errors**2)))
+        for decision in DECISIONS:
+            if np.count_nonzero(d == decision) < 1:
+                raise ValueError(f"set {set_name}: too few residues with decision {decision}")
+        columns.append((set_name, d, charge(set_name, d, x)))
+        targets.append(y)
+    count = sum(y.size for y in targets)
+    own = 3 * 4
+    degree = int(min(max_degree, count - own - 1))
+    if degree < 2:
+        raise ValueError(f"{count} residues are too few for the fit")
+    matrix = np.vstack([design_columns(name, d, q, degree) for name, d, q in columns])
+    targets = np.concatenate(targets)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, targets, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ValueError("the residues do not determine the fit")
+    error_v = float(np.sqrt(np.mean((matrix @ solution - targets)**2)))
+
+    tables = {}
+    for set_name in SETS:
+        for decision in DECISIONS:
+            low, high = table_range(set_name, decision)
+            grid = np.linspace(low, high, points_per_table)
+            decisions = np.full(points_per_table, decision)
+            values = design_columns(set_name, decisions, charge(set_name, decisions, grid),
+                                    degree) @ solution
+            tables[(set_name, decision)] = Table(grid[0], grid[1] - grid[0], values)
+    return tables, error_v
 
 
 def kt(temperature_k):
@@ -220,16 +243,31 @@ def assemble(tables, temperature_k, track_tau_ns, cap_f, sum_cap_f, amplifier_no
     return Parameters(scalars, tables)
 
 
-def synthetic_parameters(conversions=48):
-    inputs_x, decisions = sweep(conversions)
+def fit_points(inputs_x, decisions, residues):
+    """Points of the fit from a run of sweep(), the warm-up frames left out."""
+    used = slice(WARM_UP_FRAMES, None)
+    return residue_points(np.asarray(inputs_x)[used], np.asarray(decisions)[used],
+                          np.asarray(residues)[used])
+
+
+def quiet_parameters(tables, temperature_k):
+    """Parameters with every noise term at zero, for comparisons with transient runs."""
+    parameters = assemble(tables, temperature_k, TRACK_TAU_NS, NOMINAL_CAP_F, 0.0, 0.0,
+                          NOMINAL_GATE_CAP_F, (0.0, 0.0, 0.0))
+    parameters.scalars.update(input_noise_v=0.0, cycle_noise_v=0.0)
+    return parameters
+
+
+def synthetic_parameters():
+    inputs_x, decisions = sweep()
     residues = np.zeros(decisions.shape)
     v = inputs_x * FULL_SCALE_V
     for k in range(RESIDUE_CYCLES):
         v = synthetic_stage(cycle_set(k), decisions[:, k], v)
         residues[:, k] = v
-    tables, error_v = fit_tables(residue_points(inputs_x, decisions, residues))
-    parameters = assemble(tables, 300.15, 0.5, NOMINAL_CAP_F, 0.5e-12, 100e-6, 1.25e-12,
-                          (3.0, 3.0, 3.0))
+    tables, error_v = fit_tables(fit_points(inputs_x, decisions, residues))
+    parameters = assemble(tables, 300.15, 0.5, NOMINAL_CAP_F, 0.5e-12, 100e-6,
+                          NOMINAL_GATE_CAP_F, (3.0, 3.0, 3.0))
     return parameters, error_v
 
 
@@ -249,47 +287,58 @@ def environment():
         raise RuntimeError(f"{missing} is not set; run this through signoff") from None
 
 
-def fit_corner(folder, root, header, netlist, temperature_c, dvdd, conversions=FIT_CONVERSIONS):
-    """Model parameters from stage runs and the noise run at one corner.
-
-    Returns the parameters, the tables' rms error in V, and the noise run's figures.
-    """
-    try:
-        from fercal import stage_run
-    except ImportError:
-        raise RuntimeError("the stage runs (fercal/stage_run.py) are not in this tree") from None
-    for name in ("run_stage", "refresh_offsets"):
-        if not hasattr(stage_run, name):
-            raise RuntimeError(f"fercal/stage_run.py has no {name}()")
-
+def fit_stage(folder, root, header, netlist):
+    """Tables from one stage run of the fit frames, their rms error in V, and the points used."""
     folder = Path(folder)
-    inputs_x, decisions = sweep(conversions)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        noise_job = pool.submit(model_noise.run, folder / "noise", root, header, netlist, dvdd)
-        (folder / "fit").mkdir(parents=True, exist_ok=True)
-        residues = stage_run.run_stage(folder / "fit", header, netlist, inputs_x, decisions,
-                                       root=root)
-        refresh = stage_run.refresh_offsets(folder / "refresh", header, netlist, root=root)
-        noise = noise_job.result()
+    folder.mkdir(parents=True, exist_ok=True)
+    inputs_x, decisions = sweep()
+    residues = stage_run.run_stage(folder, header, netlist, inputs_x, decisions, root=root)
+    np.savetxt(folder / "fit_residues.txt", np.column_stack([inputs_x, decisions, residues]),
+               fmt="%.9g", header="x d1..d11 residues 1..11 (V)")
+    points = fit_points(inputs_x, decisions, residues)
+    tables, error_v = fit_tables(points)
+    return tables, error_v, sum(part[0].size for part in points.values())
 
-    tables, error_v = fit_tables(residue_points(inputs_x, decisions, residues))
+
+def fit_corner(folder, root, header, netlist, temperature_c, dvdd):
+    """Model parameters from the fit frames, the refresh run and the noise run at one corner.
+
+    Returns the parameters and a dict of the fit's figures.
+    """
+    folder = Path(folder)
+    (folder / "refresh").mkdir(parents=True, exist_ok=True)
+    tables, error_v, count = fit_stage(folder / "fit", root, header, netlist)
+    refresh = refresh_bench.measure(folder / "refresh", root, header, netlist, temperature_c)
+    noise = model_noise.run(folder / "noise", root, header, netlist, dvdd)
+
+    sensitivities = (refresh["residue_per_mv_first"], refresh["residue_per_mv_set_a"],
+                     refresh["residue_per_mv_set_b"])
     parameters = assemble(tables, temperature_c + 273.15, TRACK_TAU_NS, noise["cap_f"],
                           noise["sum_cap_f"], noise["amplifier_noise_v"],
-                          refresh["gate_cap_f"], refresh["sensitivity"])
-    return parameters, error_v, noise
+                          refresh["gate_cap_ff"] * 1e-15, sensitivities)
+    figures = dict(noise, error_v=error_v, points=count,
+                   refresh_input_per_mv=refresh["input_per_mv"],
+                   refresh_noise_uv=refresh["noise_uv"])
+    return parameters, figures
 
 
-def print_figures(parameters, error_v, noise):
+def print_figures(parameters, figures):
     """Figures of a fit. The noise figures are estimates from .noise and kT/C."""
     scalars = parameters.scalars
+    error_v = figures["error_v"]
     refresh_v = math.sqrt(2 * kt(scalars["temperature_k"]) / scalars["refresh_gate_cap_f"])
     print(f"table_fit_rms_mv = {error_v * 1e3:.4f}")
-    print(f"amplifier_noise_estimate_uv = {noise['amplifier_noise_v'] * 1e6:.1f}")
+    print(f"table_fit_points = {figures['points']}")
+    print(f"amplifier_noise_estimate_uv = {figures['amplifier_noise_v'] * 1e6:.1f}")
     print(f"input_noise_estimate_uv = {scalars['input_noise_v'] * 1e6:.1f}")
     print(f"cycle_noise_estimate_uv = {scalars['cycle_noise_v'] * 1e6:.1f}")
     print(f"refresh_gate_noise_estimate_uv = {refresh_v * 1e6:.1f}")
-    print(f"cap_ff = {noise['cap_f'] * 1e15:.1f}")
-    print(f"sum_cap_ff = {noise['sum_cap_f'] * 1e15:.1f}")
+    print(f"refresh_gate_cap_ff = {scalars['refresh_gate_cap_f'] * 1e15:.1f}")
+    for name in ("first", "a", "b"):
+        print(f"refresh_residue_per_v_{name} = {scalars['refresh_sensitivity_' + name]:.4f}")
+    print(f"refresh_input_noise_estimate_uv = {figures['refresh_noise_uv']:.1f}")
+    print(f"cap_ff = {figures['cap_f'] * 1e15:.1f}")
+    print(f"sum_cap_ff = {figures['sum_cap_f'] * 1e15:.1f}")
     if error_v * 1e3 > FIT_LIMIT_MV:
         print(f"model_fit: the tables miss the stage runs by {error_v * 1e3:.4f} mV rms, "
               f"more than {FIT_LIMIT_MV} mV", file=sys.stderr)
@@ -311,16 +360,16 @@ def main(argv=None):
 
     try:
         env = environment()
-        parameters, error_v, noise = fit_corner(env["folder"], Path.cwd(), env["header"],
-                                                env["netlist"], env["temp"], env["dvdd"])
+        parameters, figures = fit_corner(env["folder"], Path.cwd(), env["header"],
+                                         env["netlist"], env["temp"], env["dvdd"])
     except (RuntimeError, ValueError) as error:
         print(f"model_fit: {error}", file=sys.stderr)
         return 1
     model_params.write(env["folder"] / "fercal_model.params", parameters,
                        f"Generated by fercal/model_fit.py at corner {env['describe']} from stage "
                        "runs of the signed-off netlist")
-    print_figures(parameters, error_v, noise)
-    return 0 if error_v * 1e3 <= FIT_LIMIT_MV else 1
+    print_figures(parameters, figures)
+    return 0 if figures["error_v"] * 1e3 <= FIT_LIMIT_MV else 1
 
 
 if __name__ == "__main__":

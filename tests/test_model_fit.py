@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from fercal import model_fit, model_params
-from fercal.model_fit import (FULL_SCALE_V, RESIDUE_CYCLES, chain, cycle_set, fit_set,
+from fercal.model_fit import (FULL_SCALE_V, RESIDUE_CYCLES, chain, cycle_set, fit_points,
                               fit_tables, ideal_stage, residue_points, sampled_noise, sweep,
                               synthetic_stage)
 
@@ -31,20 +31,41 @@ def test_cycle_sets_alternate():
 
 
 def test_sweep_sees_every_decision_in_every_set():
-    inputs_x, decisions = sweep(24)
-    points = residue_points(inputs_x, decisions, synthetic_run(inputs_x, decisions))
+    inputs_x, decisions = sweep()
+    points = fit_points(inputs_x, decisions, synthetic_run(inputs_x, decisions))
     for name in ("first", "a", "b"):
         assert set(points[name][1].tolist()) == {0, 1, 2}
+    # most cycles of a stage 2% under the gain of the prediction stay in the swing
+    assert sum(points[name][0].size for name in points) > 0.75 * 4 * RESIDUE_CYCLES
 
 
 def test_tables_reproduce_a_stage_with_a_cubic():
-    inputs_x, decisions = sweep(24)
-    tables, error_v = fit_tables(residue_points(inputs_x, decisions,
-                                                synthetic_run(inputs_x, decisions)))
+    inputs_x, decisions = sweep()
+    tables, error_v = fit_tables(fit_points(inputs_x, decisions,
+                                            synthetic_run(inputs_x, decisions)))
     assert error_v < 1e-5
-    table = tables[("a", 2)]
-    x = np.linspace(table.start, table.start + table.step * (table.values.size - 1), 7)
-    assert table(x) == pytest.approx(synthetic_stage("a", 2, x), abs=2e-5)
+    for key in (("a", 2), ("b", 0), ("first", 1), ("first", 2)):
+        table = tables[key]
+        x = np.linspace(table.start, table.start + table.step * (table.values.size - 1), 7)
+        assert table(x) == pytest.approx(synthetic_stage(key[0], key[1], x), abs=2e-5)
+
+
+def test_tables_keep_the_sign_of_a_gain_error():
+    inputs_x, decisions = sweep()
+
+    def stage(set_name, d, x):
+        return synthetic_stage(set_name, d, x, gain_error=0.0 if set_name == "a" else 0.04)
+
+    residues = np.zeros(decisions.shape)
+    v = inputs_x * FULL_SCALE_V
+    for k in range(RESIDUE_CYCLES):
+        v = stage(cycle_set(k), decisions[:, k], v)
+        residues[:, k] = v
+    tables, _ = fit_tables(fit_points(inputs_x, decisions, residues))
+    x = 0.1
+    assert tables[("a", 1)](x) == pytest.approx(stage("a", 1, x), abs=2e-5)
+    assert tables[("b", 1)](x) == pytest.approx(stage("b", 1, x), abs=2e-5)
+    assert tables[("b", 1)](x) < tables[("a", 1)](x)
 
 
 def test_table_error_is_reported_not_hidden():
@@ -72,12 +93,13 @@ def test_garbled_runs_fail(residues):
 
 def test_too_few_points_fail():
     x = np.linspace(-0.1, 0.1, 12)
-    d = np.array([0, 1, 2] * 3 + [1, 1, 1])
-    fit_set("a", x, d, 2 * x)
+    d = np.array([0, 1, 2] * 4)
+    points = {name: (x, d, 2 * x) for name in ("first", "a", "b")}
+    fit_tables(points)
     with pytest.raises(ValueError):
-        fit_set("a", x, np.where(d == 0, 1, d), 2 * x)
+        fit_tables(dict(points, b=(x, np.where(d == 0, 1, d), 2 * x)))
     with pytest.raises(ValueError):
-        fit_set("a", x[:7], d[:7], 2 * x[:7])
+        fit_tables({name: (x[:4], d[:4], 2 * x[:4]) for name in ("first", "a", "b")})
 
 
 def test_sampled_noise_at_room_temperature():
@@ -101,7 +123,7 @@ def test_parameter_file_round_trip(tmp_path):
 
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("cycle_noise_v", "cycle_noise"),
-    lambda text: text.replace("residue_a_d1_points = 65", "residue_a_d1_points = 66"),
+    lambda text: text.replace("residue_a_d1_points = 129", "residue_a_d1_points = 130"),
     lambda text: "\n".join(line for line in text.splitlines()
                            if not line.startswith("threshold_hi_v")),
     lambda text: text.replace("temperature_k = 300.15", "temperature_k = hot"),

@@ -2,10 +2,14 @@ import numpy as np
 import pytest
 
 from fercal import model_fit, model_params, model_sim
-from fercal.agreement_bench import quiet, residue_rms_v
+from fercal.agreement_bench import residue_rms_v
 from fercal.model_fit import chain, synthetic_stage
 
 ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
+
+
+def quiet(parameters):
+    return model_fit.quiet_parameters(parameters.tables, parameters.scalars["temperature_k"])
 
 
 @pytest.fixture(scope="module")
