@@ -19,4 +19,7 @@ simulation of the transistors, to agree to a few microvolts.
 
 The agreement bench gives each cycle of the model the transistors' residue of the cycle before as
 its stage input (`+stage_inputs` of model/fercal_model_tb.sv), so each cycle's error is the
-model's own. The first cycle still starts from the model's own sample of the input.
+model's own. Only the first cycle starts from the model's own sample of the input. The bench
+keeps this on purpose, so residue_rms_mv measures the error of one cycle of the model, not the
+error of eleven chained cycles. The chained behaviour of the model is judged by the sndr bench,
+which runs it closed, with its own comparators.
