@@ -122,10 +122,11 @@ model: deps layout
 sndr: deps layout
 	$(SIGNOFF) sim $(CONFIG) sndr --corner typ,slow_cold,fast_hot -j 2
 
-# parts not built yet, listed in signoff/pending
-datasheet:
-	@echo "make $@: not built yet; signoff/pending lists it" >&2
-	@exit 1
+# datasheet from the last `make signoff` (or CI) run of signoff/fercal.toml in this tree
+DATASHEET_RUN ?= signoff run signoff/fercal.toml on commit $(shell git rev-parse --short HEAD)
+datasheet: deps
+	$(PYTHON) -m fercal.datasheet build/signoff/fercal/spec/values.csv $(CONFIG) \
+	    "$(DATASHEET_RUN)" doc/datasheet.md
 
 clean:
 	rm -rf build
