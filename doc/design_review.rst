@@ -234,3 +234,46 @@ that something was not run, it was not run.
        three times the run time. It is not in the converter, and the case stays open in
        signoff/pending.
      - doc/notes/sampler-local-phases.md.
+
+Review of the drawn converter
+=============================
+
+The converter with its drawn stage (commit 55b87c9) was read against its netlists, notes and CI
+run, with short stage runs of its own. D1 and D2 are taken up below. D3 to D7 (power over the bias
+core's mismatch, over-range inputs after mid-scale inputs, wake rows near full scale, VBP as the
+top plates' reference, and the crossings through the sign-off) come with the repairs after the
+model and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - Finding
+     - Failing case
+     - What was done
+     - Run
+   * - D1
+     - The NMOS gates are refreshed from VBN in every clock 0, so each conversion starts with a
+       new kT/C difference between them, held through all eleven cycles: about 0.5 mV rms at the
+       input, which with quantization alone leaves the SNDR row near 56 dB.
+     - A stage-level refresh bench measures the residue per mV of gate difference (3.36, 3.32
+       and 3.27 for the first cycle, set B and set A at typ), the gate node's capacitance
+       (1.32 pF) and the stage gains, and refers the kT/C of the refresh to the input: 0.55,
+       0.48 and 0.64 mV rms at typ, slow_cold and fast_hot, an SNDR estimate of 54.9, 55.8 and
+       54.0 dB with the budgeted 0.20 mV of other thermal noise. These are estimates from kT/C.
+       The project row ``refresh_sndr_estimate`` asks for 57 dB. Three larger coupling
+       capacitors were run on the schematic stage (56.4, 56.9 and 57.1 dB), none is built into
+       the layout, and ``refresh_noise`` stands in signoff/pending (doc/notes/refresh-noise.md).
+       The model draws the offset once per conversion at the refresh and holds it.
+     - ``signoff sim signoff/fercal.toml refresh`` at each corner, extracted stage; the attempts
+       through copies of the cells at typ.
+   * - D2
+     - CI used 343 CPU-minutes, more than a two-core machine can give inside CI's 120 minutes.
+     - The edge inputs ride in the convert record, the wake run converts three times instead of
+       five, the split-supply power-down current has a 1 us bench, and the residue fit comes from
+       a stage-level run. Gear's method with a 1 ns ceiling, the trapezoidal rule (plain and
+       damped) and a looser reltol were timed and compared by their codes; none was taken. A
+       shared release delay in the sampler saved 8% and was not kept. The model adds its own
+       benches, and the total stays over the budget: ``ci_cpu`` in signoff/pending
+       (doc/notes/ci-cpu-time.md).
+     - /usr/bin/time around .ci/run on a clean clone, in the README.

@@ -80,10 +80,13 @@ def main():
         print(f"residue: {missing} is not set", file=sys.stderr)
         return 2
 
+    # a warm-up frame first, because the first frame after wake runs on a settling bias
     levels = stimulus.residue_values()
-    decisions = forced_decisions(levels)
+    frames = np.concatenate([[0.0], levels])
+    decisions = forced_decisions(frames)
     try:
-        residues = stage_run.run_stage(folder, header, netlist, levels, decisions, root)
+        residues = stage_run.run_stage(folder, header, netlist, frames, decisions, root)[1:]
+        decisions = decisions[1:]
     except RuntimeError as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
