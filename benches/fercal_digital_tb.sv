@@ -14,7 +14,7 @@ module fercal_digital_tb;
     localparam int  CODE_CLOCKS  = 6;
 
     // Calibrated codes against (x + 1)*512 once trained, in LSB. The best cubic inverse map
-    // of the typical model leaves 1.8 LSB at worst, and its untrained codes are 25 LSB off.
+    // of the typical model leaves 1.7 LSB at worst, and its untrained codes are 10.5 LSB off.
     localparam real TOLERANCE_LSB = 4.0;
 
     // training: levels held for three frames (the engine takes every third conversion), the

@@ -121,7 +121,7 @@ every 4), checks that the raw decisions streamed in test mode are the frame's, a
 ramp of 64 levels and 64 samples of a sine. Every code must come six clocks after its d12, equal
 the real-valued rebuild of the same decisions with the registers within one code, and after
 training lie within 4 LSB of (x + 1)*512. The best cubic inverse map of the typical model leaves
-1.8 LSB at worst, and its untrained codes are 25 LSB off. The registers are read again after
+1.7 LSB at worst (0.54 LSB rms), and its untrained codes are 10.5 LSB off. The registers are read again after
 20 us of power-down, and pd is asserted in six places in a frame and released at six phases of
 the clock; the first code after each release must come within 2 us.
 
@@ -129,7 +129,7 @@ the clock; the first code after each release must come within 2 us.
 |---|---|
 | bench_failures | 0 |
 | reset_unknown_outputs | 0 |
-| worst calibrated code against (x + 1)*512, trained | 2.24 LSB |
+| worst calibrated code against (x + 1)*512, trained | 2.73 LSB |
 | worst code against the real-valued rebuild | 1 code |
 | worst first code after a pd release | 1912.5 ns |
 
