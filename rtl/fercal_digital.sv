@@ -76,9 +76,10 @@ module fercal_digital (
         .wake_count      (wake_count)
     );
 
-    // In test mode the filter runs only as the first part of an LMS update, because the engine
-    // holds the datapath for the rest of it.
-    assign start  = decisions_valid && (!test_mode || !lms_busy);
+    // The filter starts only when the LMS engine is idle, because the engine holds the
+    // datapath through an update. In test mode the filter then runs as the first part of one;
+    // a conversion that ends in the clock after test mode is left is not coded.
+    assign start  = decisions_valid && !lms_busy;
     assign accept = start && test_mode;
 
     fercal_filter filter (

@@ -36,6 +36,7 @@ module fercal_filter
 
     logic signed [15:0] alpha1, alpha2, alpha3, beta, gamma;
     logic signed [13:0] x;
+    logic               idle;
 
     assign alpha1 = coefficients[ALPHA1];
     assign alpha2 = coefficients[ALPHA2];
@@ -115,7 +116,7 @@ module fercal_filter
 
     assign offset_last = offset(decisions[23:22], offset_up, offset_zero, offset_down);
     assign x_start     = 14'(offset_last >>> 3);
-    assign x_in        = (pass == 0) ? x_start : x;
+    assign x_in        = idle ? x_start : x;
     assign x_step      = reverse ? reverse_x : x_in;
 
     // In a reverse step the first multiplier takes 1.5*alpha3, so it gives half of
@@ -197,10 +198,12 @@ module fercal_filter
         return scaled[9:0];
     endfunction
 
-    // pass 0 is idle, or the first clock when start is high
+    // Pass 0 is idle, or the first clock when start is high. idle repeats pass == 0 in a flop
+    // of its own, because it selects the head of the chain.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             pass       <= '0;
+            idle       <= 1'b1;
             x          <= '0;
             held       <= '0;
             code       <= '0;
@@ -210,11 +213,13 @@ module fercal_filter
             if (pass == 0) begin
                 if (start) begin
                     pass <= 3'd1;
+                    idle <= 1'b0;
                     x    <= x_out;
                     held <= decisions;
                 end
             end else if (pass == LAST) begin
                 pass       <= '0;
+                idle       <= 1'b1;
                 x          <= x_mid;
                 code       <= code_of(p[2]);
                 code_valid <= 1'b1;

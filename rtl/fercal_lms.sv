@@ -4,7 +4,9 @@
 // that arrives in the next frame it makes one normalised update, step*error/power times each
 // coefficient's weight and gradient, on the 24-bit coefficients (Q1.23) in the registers.
 // The power, its reciprocal and the five updates run one at a time on the lent multiplier, so
-// an update takes 30 clocks and the engine takes every third conversion.
+// an update takes 31 clocks and the engine takes every third conversion. What the chain gets
+// from the engine (its selects, x and the lent operands) comes straight from registers,
+// loaded a clock ahead, because the chain is the longest path of the logic.
 `timescale 1ns/1ps
 
 module fercal_lms
@@ -38,7 +40,7 @@ module fercal_lms
     output logic [23:0]               value
 );
 
-    typedef enum logic [2:0] {IDLE, FORWARD, REVERSE, POWER, SCALE, UPDATE} phase_t;
+    typedef enum logic [2:0] {IDLE, FORWARD, REVERSE, POWER, RECIPROCAL, SCALE, UPDATE} phase_t;
 
     localparam logic signed [15:0] ONE          = 16'sh4000;
     localparam logic signed [14:0] ERROR_LIMIT  = 15'sd128;
@@ -66,7 +68,6 @@ module fercal_lms
     logic               reference_ok;
     logic [23:0]        power;
     logic [5:0]         base;
-    logic signed [15:0] scaled_error;
 
     logic signed [29:0] p [6];
 
@@ -74,29 +75,27 @@ module fercal_lms
         assign p[i] = product[i];
     end
 
-    assign busy    = phase != IDLE;
-    assign reverse = enable && phase == REVERSE;
-    assign lend    = enable && phase >= POWER;
+    assign busy = phase != IDLE;
 
-    // reverse step k works on x_(k+1), with x_13 = 0, and d_k
+    // Reverse step k works on x_(k+1), with x_13 = 0, and d_k. x_(k+1) is read from the store
+    // a clock ahead into reverse_x, because it heads the filter's chain.
     logic signed [1:0] direction;
     logic [4:0]        pair;
 
-    assign reverse_x = (k == LAST_STEP) ? 14'sd0 : xs[k + 4'd1];
     assign pair      = {k - 4'd1, 1'b0};
     assign direction = step_of(held[pair +: 2]);
     assign cubic_sum = gradient[ALPHA3];
 
-    // gradient of the coefficient in turn, Q4.12 and Q4.10
+    // the coefficient in turn, and the gradient of the next one in Q4.12 and Q4.10
     logic [2:0]         index;
-    logic signed [18:0] selected;
-    logic signed [15:0] gradient_a;
-    logic signed [13:0] gradient_b;
+    logic signed [18:0] following;
+    logic signed [15:0] following_a;
+    logic signed [13:0] following_b;
 
-    assign index      = 3'(k);
-    assign selected   = gradient[index];
-    assign gradient_a = 16'(selected >>> 3);
-    assign gradient_b = 14'(selected >>> 5);
+    assign index       = 3'(k);
+    assign following   = (k >= 4'd4) ? 19'sd0 : gradient[3'(k + 4'd1)];
+    assign following_a = 16'(following >>> 3);
+    assign following_b = 14'(following >>> 5);
 
     // power's leading one in units of 2^-16, and the reciprocal of its mantissa from the four
     // bits below that, within 3.1%
@@ -152,23 +151,6 @@ module fercal_lms
 
     assign step_shift = shift_of(step);
 
-    // lent multiplier: squares of the gradients, error times reciprocal, then the updates
-    always_comb
-        case (phase)
-            SCALE: begin
-                lend_a = reciprocal_of(fraction);
-                lend_b = error;
-            end
-            UPDATE: begin
-                lend_a = scaled_error;
-                lend_b = gradient_b;
-            end
-            default: begin
-                lend_a = gradient_a;
-                lend_b = gradient_b;
-            end
-        endcase
-
     // change = error*reciprocal*gradient >> (step shift + power exponent + weight), rounded
     // by the carry into the sum, in Q1.23; the product is taken four times larger so the shift
     // is at least 1
@@ -212,19 +194,25 @@ module fercal_lms
         if (!rst_n) begin
             phase         <= IDLE;
             k             <= '0;
+            reverse       <= 1'b0;
+            reverse_x     <= '0;
             slope_product <= '0;
+            lend          <= 1'b0;
+            lend_a        <= '0;
+            lend_b        <= '0;
             for (int j = 0; j < 5; j++)
                 gradient[j] <= '0;
             error         <= '0;
             reference_ok  <= 1'b0;
             power         <= '0;
             base          <= '0;
-            scaled_error  <= '0;
             load          <= '0;
             value         <= '0;
         end else if (!enable) begin
-            phase <= IDLE;
-            load  <= '0;
+            phase   <= IDLE;
+            reverse <= 1'b0;
+            lend    <= 1'b0;
+            load    <= '0;
         end else begin
             // the coefficient in turn, loaded by the registers at the next edge
             load <= '0;
@@ -243,7 +231,9 @@ module fercal_lms
                 FORWARD:
                     if (pass == 3'd5) begin
                         phase         <= REVERSE;
+                        reverse       <= 1'b1;
                         k             <= 4'd1;
+                        reverse_x     <= xs[2];
                         slope_product <= ONE;
                         reference_ok  <= 1'b0;
                         for (int j = 0; j < 5; j++)
@@ -251,15 +241,17 @@ module fercal_lms
                     end
 
                 // slope_product is P_k, the product of the slopes of the steps before k, and
-                // the chain has added P_k*x^3 to the alpha3 sum
+                // the chain has added P_k*x^3 to the alpha3 sum. Step 12 has x = 0 and adds to
+                // beta and gamma alone.
                 REVERSE: begin
-                    slope_product    <= saturate16(24'(p[2] >>> 12));
-                    gradient[ALPHA1] <= gradient[ALPHA1] + (19'(p[3] >>> 12) <<< 1);
-                    gradient[ALPHA2] <= gradient[ALPHA2] + (19'(p[4] >>> 12) <<< 1);
-                    if (k != LAST_STEP)
+                    slope_product <= saturate16(24'(p[2] >>> 12));
+                    if (k != LAST_STEP) begin
+                        gradient[ALPHA1] <= gradient[ALPHA1] + (19'(p[3] >>> 12) <<< 1);
+                        gradient[ALPHA2] <= gradient[ALPHA2] + (19'(p[4] >>> 12) <<< 1);
                         gradient[ALPHA3] <= 19'(p[5] >>> 11);
-                    gradient[GAMMA]  <= 19'(ripple(32'(gradient[GAMMA]),
-                                                   ~(32'(slope_product) <<< 1), 1'b1));
+                    end
+                    gradient[GAMMA] <= 19'(ripple(32'(gradient[GAMMA]),
+                                                  ~(32'(slope_product) <<< 1), 1'b1));
                     if (direction == 2'sd1)
                         gradient[BETA] <= 19'(ripple(32'(gradient[BETA]),
                                                      32'(slope_product) <<< 1, 1'b0));
@@ -273,34 +265,52 @@ module fercal_lms
                         error        <= error_of(reference, x_first);
                     end
 
-                    k <= k + 4'd1;
+                    k         <= k + 4'd1;
+                    reverse_x <= (k + 4'd1 >= LAST_STEP) ? 14'sd0 : xs[k + 4'd2];
                     if (k == LAST_STEP) begin
-                        k     <= '0;
-                        power <= '0;
-                        phase <= POWER;
+                        phase   <= POWER;
+                        reverse <= 1'b0;
+                        lend    <= 1'b1;
+                        k       <= '0;
+                        power   <= '0;
+                        lend_a  <= 16'(gradient[ALPHA1] >>> 3);
+                        lend_b  <= 14'(gradient[ALPHA1] >>> 5);
                     end
                 end
 
                 // power in units of 2^-16 from Q8.20 squares
                 POWER: begin
-                    power <= 24'(ripple(32'(power), 32'(p[0] >>> (6 + weight_shift(index))),
-                                        1'b0));
-                    k     <= k + 4'd1;
+                    power  <= 24'(ripple(32'(power), 32'(p[0] >>> (6 + weight_shift(index))),
+                                         1'b0));
+                    lend_a <= following_a;
+                    lend_b <= following_b;
+                    k      <= k + 4'd1;
                     if (k == 4'd4)
-                        phase <= SCALE;
+                        phase <= RECIPROCAL;
                 end
 
+                RECIPROCAL: begin
+                    lend_a <= reciprocal_of(fraction);
+                    lend_b <= error;
+                    base   <= 6'(step_shift) + 6'(lead) - 6'd8;
+                    phase  <= SCALE;
+                end
+
+                // error times reciprocal stays on the lent multiplier through the updates
                 SCALE: begin
-                    scaled_error <= saturate16(24'(p[0] >>> 12));
-                    base         <= 6'(step_shift) + 6'(lead) - 6'd8;
-                    k            <= '0;
-                    phase        <= UPDATE;
+                    lend_a <= saturate16(24'(p[0] >>> 12));
+                    lend_b <= 14'(gradient[ALPHA1] >>> 5);
+                    k      <= '0;
+                    phase  <= UPDATE;
                 end
 
                 UPDATE: begin
-                    k <= k + 4'd1;
-                    if (k == 4'd4)
+                    lend_b <= following_b;
+                    k      <= k + 4'd1;
+                    if (k == 4'd4) begin
                         phase <= IDLE;
+                        lend  <= 1'b0;
+                    end
                 end
 
                 default:

@@ -85,7 +85,7 @@ makes one normalised update, the same as fercal/lms.py:
 
 with the error clipped at 1/32 and the weights 1/8, 1/4, 1, 1/32 and 1/128. The power, its
 reciprocal and the five updates run one at a time on the first multiplier, and an update takes
-30 clocks. One update needs about 90 products and six multipliers give 72 in a frame, so the
+31 clocks. One update needs about 90 products and six multipliers give 72 in a frame, so the
 engine takes every third conversion. A tester that holds each training level for three frames
 and sends a reference in every frame trains on each level once per pass.
 

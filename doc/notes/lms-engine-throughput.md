@@ -16,5 +16,5 @@ x_k of the forward pass must be kept, and the total still exceeds one frame.
 ## Fix
 
 The engine keeps the 11 values x_2 to x_12, runs one reverse step a clock, and then the power
-and the updates one at a time, 30 clocks in all. It takes every third conversion, and a tester
+and the updates one at a time, 31 clocks in all. It takes every third conversion, and a tester
 holds each training level for three frames (doc/logic.md).
