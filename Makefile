@@ -9,7 +9,7 @@ CORNERS := typ slow_cold fast_hot
 VVP := build/rtl/fercal_seq_cosim.vvp
 
 .PHONY: all deps rtl stimulus typ corners edges mc crossings test pytest signoff clean
-.PHONY: layout layout-picture extract model sndr datasheet
+.PHONY: layout layout-picture extract flow model sndr datasheet
 
 all: rtl
 
@@ -116,6 +116,10 @@ layout-picture: layout
 extract: layout
 	$(SIGNOFF) extract signoff/fercal_stage.toml fercal_stage
 	$(SIGNOFF) run signoff/fercal_stage.toml -j 3
+
+# logic through the stock OpenROAD flow, then each Liberty corner alone (build/flow)
+flow: deps
+	$(PYTHON) -m fercal.flow_bench --work build/flow
 
 # parts not built yet, listed in signoff/pending
 model sndr datasheet:
