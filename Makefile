@@ -13,7 +13,7 @@ MODEL ?= model/fercal_model.sv
 MODEL_PARAMS ?= tests/cases/fercal_model_typ.params
 
 .PHONY: all deps rtl multiplier stimulus typ corners mc crossings test pytest signoff clean
-.PHONY: layout layout-picture extract model sndr datasheet
+.PHONY: layout layout-picture extract flow model sndr datasheet
 
 all: rtl
 
@@ -137,6 +137,10 @@ layout-picture: layout
 extract: layout
 	$(SIGNOFF) extract signoff/fercal_stage.toml fercal_stage
 	$(SIGNOFF) run signoff/fercal_stage.toml -j 3
+
+# logic through the stock OpenROAD flow, then each Liberty corner alone (build/flow)
+flow: deps
+	$(PYTHON) -m fercal.flow_bench --work build/flow
 
 # model parameters fitted at every corner; the typical set is committed for the logic's testbench
 MODEL_CONFIG := signoff/model/fercal_model.toml
