@@ -222,10 +222,12 @@ that something was not run, it was not run.
    * - P3
      - A cubic model of the residue would leave out exactly the error that the correction
        filter cannot remove, and report about 59 dB where the circuit gives about 52.
-     - The model is not built yet. Its residue must come from a table or a higher-order fit of a
-       dense transistor sweep with a fitting error of at most 0.1 mV rms, which is written into
-       the model's entry in signoff/pending.
-     - None yet.
+     - The model reads each residue from a 129-point table per set and decision, filled from a
+       fifth-order fit of the summing-node charge to stage runs of the extracted stage, never a
+       cubic. The fit misses its runs by 0.1008, 0.1402 and 0.1708 mV rms at typ, slow_cold and
+       fast_hot against its 0.1 mV aim, which signoff/pending lists.
+     - ``signoff sim signoff/fercal.toml agreement`` at each corner (0.208, 0.175 and 3.284 mV
+       rms, the last missed and listed).
    * - P4
      - The sampler's phases are gated from the clock in the logic, so the order of the switch
        events at an edge rests on skew between routed outputs.

@@ -83,52 +83,43 @@ converter carries estimated wire loads for the sampler (cells/fercal_sampler_wir
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit b464cf5 (49 minutes on 8 cores,
-verdict SIGNOFF OPEN for both configurations), and `make signoff` on a71ba98, the same circuit,
-gave the same values. Every row of signoff/fercal.toml simulates the extracted
-stage with the schematic sampler, comparators and bias, and the sampler's estimated wire loads.
-The loop bench alone rebuilds the stage from its schematic parts, so that it can probe inside it.
-A figure that misses its limit is listed in `signoff/pending`.
+Every row is judged by `signoff run` at the typical, slow_cold and fast_hot corners. The full table
+of every row at every corner, with its source (model, schematic or extracted), is in
+doc/datasheet.md, which `make datasheet` writes from the values of a sign-off run and which names
+that run. Every row of signoff/fercal.toml simulates the extracted stage with the schematic
+sampler, comparators and bias and the sampler's estimated wire loads; the loop bench alone
+rebuilds the stage from its schematic parts, so that it can probe inside it.
 
-| Row | Limit | typ | slow_cold | fast_hot | Status |
+The rows below are the ones that changed with this revision, from `signoff sim` of each bench at
+each corner on the commit named (the converter's figures from the same 30-conversion deck run
+outside the sign-off). A figure that misses its limit is listed in `signoff/pending`.
+
+| Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Sine samples, coefficients trained on the staircase (convert_typ) | 1.0 LSB | 0.091 |  |  | met, extracted |
-| Staircase levels held out of the training (convert_corners) | 1.0 LSB | 0.123 | 0.174 | 0.701 | met, extracted |
-| Residue common-mode spread over 11 cycles (own figure) | 20 mV budget | 20.2 | 3.0 | 31.0 | over budget at typ and fast_hot, extracted |
-| Residue fit, cubic, referred to the stage input (residue_fit) | 0.3 LSB | 0.050 | 0.082 | 0.057 | met, extracted |
-| One cubic for every cycle (residue_joint_fit, own row) | 0.3 LSB | 0.063 | 0.116 | 0.064 | met, extracted |
-| Inputs near the ends and near zero (edge_error, own row) | 1.0 LSB | 3.686 | 1.014 | 1.890 | missed, extracted |
-| Inputs 5% beyond full scale clipped (edge_clipping, own row) | 0 LSB | 0 | 0 | 0 | met, extracted |
-| Wake to first good raw code, x = 0.5 (wake_time) | 2 us | 1.417 | 1.417 | 1.417 | met, extracted |
-| The same at x = -0.5 (wake_time_negative_input, own row) | 2 us | 1.417 | 1.417 | 1.417 | met, extracted |
-| Comparator offset sigma, 30 samples (comparator_offset) | 20 mV | 8.27 |  |  | met, schematic |
-| Smallest first-cycle threshold margin, 30 samples (first_cycle_threshold_margin, own row) | 15 mV min | 49.3 | 30.8 | 47.8 | met, schematic |
-| Largest set A to set B gain difference, 30 samples (set_gain_match, own row) | 0.2 LSB | 0.091 | 0.139 |  | met, extracted |
-| Amplifier loop phase margin (amp_phase_margin) | 50 deg | 92.4 | 92.7 | 93.1 | met, schematic |
-| CMFB loop phase margin (cmfb_phase_margin) | 50 deg | 94.9 | 98.0 | 94.6 | met, schematic |
-| Analog power at 1 MS/s (analog_power) | 0.8 mW | 0.760 |  |  | met, extracted |
-| Analog power-down current (powerdown_current) | 2 uA |  |  | 0.095 | met, extracted |
-| The same with DVDD at 1.62 V (powerdown_current_split, own row) | 2 uA |  |  | 0.095 | met, extracted |
-| Bias within 1% after enable or supply ramp (bias_startup) | 0.5 us | 0.213 | 0.312 | 0.161 | met, schematic |
-| Worst sampler switch on-resistance (switch_resistance, own row) | 1.5 kOhm | 0.323 | 1.020 | 0.428 | met, schematic |
-| Stage settling by the end of the amplify phase (stage_settling, own row of signoff/fercal_stage.toml) | 10 time constants min | 6.58 | 5.96 | 6.82 | missed, extracted |
+| Staircase levels held out of the training (convert_corners) | 1.0 LSB | 0.123 | 0.174 | 0.701 | convert deck, tree of e93cfbe |
+| Sine samples (convert_typ) | 1.0 LSB | 0.091 | | | the same |
+| Inputs near the ends and near zero (edge_error, own row) | 1.0 LSB | 3.562 | 1.359 | 1.889 | the same, missed |
+| Inputs 5% beyond full scale clipped (edge_clipping, own row) | 0 LSB | 0 | 0 | 0 | the same |
+| Analog power at 1 MS/s (analog_power) | 0.8 mW | 0.760 | | | the same |
+| Residue fit, stage-level run (residue_fit) | 0.3 LSB | 0.050 | 0.084 | 0.290 | residue, 5eb60fc (typ, slow_cold) and ce3ad03 (fast_hot) |
+| One cubic for every cycle (residue_joint_fit, own row) | 0.3 LSB | 0.051 | 0.102 | 0.175 | the same |
+| Wake to first good raw code, x = 0.5 and -0.5 (wake_time and own row) | 2 us | 1.417 | 1.417 | 1.417 | wake, cf9d419 |
+| Power-down current at DVDD 1.62 V (powerdown_current_split, own row) | 2 uA | | | 0.095 | powerdown, cf9d419 |
+| Refresh SNDR estimate (refresh_sndr_estimate, own row) | 57 dB | 54.94 | 55.75 | 54.01 | refresh, cf9d419, missed, estimate |
+| Model against transistors (model_agreement) | 2 mV | 0.208 | 0.175 | 3.284 | agreement, d5a1e58 and e93cfbe, missed at fast_hot |
+| SNDR after calibration on the model (sndr) | 56 dB | 54.33 | | | sndr, d5a1e58, missed |
+| Logic testbench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | | rtl, 45b7cc8 |
 
-The in-range error misses at the conversion after an input 5% beyond full scale. That frame drives
-the outputs to the rails, and its common mode reaches VBP and upsets the next frame (see the note
-on the overdriven frame's memory). The amplifier now runs at 162 uA per side at typical, with a
-loop unity-gain frequency of 30.8 MHz and a loop gain of 34.7 dB (30.1 MHz and 37.6 dB at
-slow_cold, 30.9 MHz and 30.3 dB at fast_hot). The wake bench also prints the first conversion's
-error against the settled code (0.125, -0.250 and 0.125 LSB at x = 0.5) and the largest bias
-error at its sampling instant (13.6, 8.4 and 20.9 mV). The model's figures are in the section on
-the model. The logic's testbench and reset test (rows logic_bench and logic_reset) give 0
-failures and 0 unknown outputs on the model with its typical parameters (doc/logic.md), and the
-logic's flow is not built yet. The crossings of the supply and temperature ranges are recorded in
-doc/crossings.md, from a run on the first layout and the first bias.
-
-The whole-circuit decks integrate with Gear's method, because the trapezoidal rule's ringing
-flipped latched comparator decisions now and then (see the note on comparators that keep their
-last decision). One converted sample then takes about 80 s of ngspice at typical, and CI takes
-49 minutes on 8 cores, over its aim of 30.
+The residue fit at fast_hot comes from the stage-level run, whose forced decisions leave a few
+late cycles overdriven, and the first cycle of the next frame carries some of that (0.290 LSB
+against 0.057 in the whole-circuit bench of b464cf5). The edge error misses at the conversion after
+an input 5% beyond full scale: that frame drives the outputs to the rails, and its common mode
+reaches VBP and upsets the next frame (see the note on the overdriven frame's memory). The
+refresh of the NMOS gates in every clock 0 adds 0.48 to 0.64 mV rms at the input, an estimate
+from kT/C (doc/notes/refresh-noise.md), and this is what keeps the SNDR under 56 dB. The
+logic's OpenROAD flow and its bench are built (`make flow`), but the bench is not in
+signoff/fercal.toml yet: run by the sign-off it starts once per corner, and each run was still in
+global routing after 11 CPU-minutes, so its five rows stand in signoff/pending.
 
 ## Set-up
 
@@ -145,8 +136,7 @@ with an error otherwise. Other targets:
 
 | Command | What it does |
 |---|---|
-| `make corners` | The convert bench at every corner. |
-| `make edges` | The edges bench at every corner, two at a time: inputs near both ends of the range, near zero and 5% beyond full scale, with coefficients trained on the even staircase levels. |
+| `make corners` | The convert bench at every corner: the staircase, the sine samples and the edge inputs. |
 | `make mc` | Comparator and capacitor-set mismatch, 30 fixed-seed samples each. |
 | `make layout` | Draws the residue stage with Magic (build/layout/fercal_stage.gds). |
 | `make layout-picture` | Redraws doc/fercal_stage_layout.png from that GDS. |
@@ -154,12 +144,11 @@ with an error otherwise. Other targets:
 | `make crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges, once and outside CI, into doc/crossings.md. |
 | `make rtl` | Builds the sequencer for ngspice, the logic through Yosys, and the logic's testbenches. |
 | `make multiplier` | Regenerates rtl/fercal_mul.sv, the filter's multiply-adds, from rtl/fercal_mul_gen.py. |
-| `make stimulus` | Regenerates the generated bench files (the convert and edges inputs and the switch deck). |
-
-| `make model` | Fits the real-number model's parameters at every corner from stage runs and a noise run, and rewrites `tests/cases/fercal_model_typ.params` from the typical fit. |
+| `make flow` | Runs the logic through the stock sky130hd OpenROAD flow and times the routed result at the slow and fast Liberty corners (build/flow). |
+| `make model` | Fits the real-number model's parameters at every corner from stage runs and a noise run, and rewrites `tests/cases/fercal_model_typ.params` from the typical fit. It stops with an error where the fit misses its 0.1 mV aim, which it does at present. |
 | `make sndr` | The sndr bench at every corner: a -1 dBFS sine near Nyquist on the model, trained by fercal's LMS at that corner. |
-
-`make datasheet` stops with an error, because the datasheet is not built yet (see below).
+| `make datasheet` | Writes doc/datasheet.md from the values of the last `make signoff` (or `make test`) run in this tree. |
+| `make stimulus` | Regenerates the generated bench files (the convert inputs and the switch deck). |
 
 ## Model
 
@@ -223,13 +212,23 @@ The SNDR misses 56 dB through the refresh of the NMOS gates, as the design revie
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on these machines, together with
-ngspice 45 with its Icarus bridge (d_cosim, ivlng), Icarus Verilog, Magic, netgen and KLayout
-(which the sign-off runs for DRC, LVS and extraction), Yosys with read_slang, GNU make, and
-Python 3 with numpy and pytest. The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+ngspice 45 with its Icarus bridge (d_cosim, ivlng), Icarus Verilog, Yosys, the OpenROAD flow in
+$FLOW_HOME, Magic, netgen and KLayout (which the sign-off runs for DRC, LVS and extraction), GNU
+make, and Python 3 with numpy and pytest. The sign-off's last line is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints.
+
+## CI time
+
+CI must finish inside 120 minutes on a machine that may have only two cores, so .ci/run is held
+to 200 CPU-minutes (user plus system, `/usr/bin/time -v bash .ci/run`). A clean-clone run of
+commit 55b87c9 used 343 CPU-minutes, 54 minutes on 8 cores. What was done about it, and what was
+tried, is in doc/notes/ci-cpu-time.md; the budget is still missed (`ci_cpu` in signoff/pending).
 
 ## Not built yet
 
-`signoff/pending` lists every row that is not met yet, with its best figure, and every part of the
-specification that is not built yet: the OpenROAD flow of the logic and the datasheet. It also
-lists the checks of the design review that are not built yet (doc/design_review.rst).
+`signoff/pending` lists every row that is not met yet, with its best figure and its attempts, and
+every part of the specification that is not built yet: the datasheet's plots, the design review's
+repairs that come after the model (power over the bias core's mismatch, over-range inputs after
+mid-scale inputs, wake rows near full scale, VBP as the top plates' reference, the crossings
+through the sign-off), and the review's decision hold and sampler phases.
