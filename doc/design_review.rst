@@ -267,7 +267,8 @@ model and stand in signoff/pending until then.
        54.0 dB with the budgeted 0.20 mV of other thermal noise. These are estimates from kT/C.
        The project row ``refresh_sndr_estimate`` asks for 57 dB. Three larger coupling
        capacitors were run on the schematic stage (56.4, 56.9 and 57.1 dB), none is built into
-       the layout, and ``refresh_noise`` stands in signoff/pending (doc/notes/refresh-noise.md).
+       the layout, and the row stands in signoff/pending with the three attempts
+       (doc/notes/refresh-noise.md).
        The model draws the offset once per conversion at the refresh and holds it.
      - ``signoff sim signoff/fercal.toml refresh`` at each corner, extracted stage; the attempts
        through copies of the cells at typ.

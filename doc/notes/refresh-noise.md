@@ -48,7 +48,7 @@ typ through copies of the cells; the schematic stage without wire loads gives 55
 Only the third reaches 57 dB, on the schematic stage, which reads 0.24 dB better than the extracted
 one. Its larger Cc loads the summing node, and the gain of the later cycles fell from 1.962 to
 1.940 in that run, while the drawn stage already misses its settling budget. None of the three is
-built into the layout, and `refresh_noise` stands in signoff/pending. A refresh that does not
-sample a new difference at all (an amplifier that stores its own offset on the top plates while
-a set tracks) is the change that would remove the term; it needs the amplifier free in the
-tracking phase, which the cyclic stage does not have.
+built into the layout, and the row `refresh_sndr_estimate` stands in signoff/pending with the
+three attempts. A refresh that does not sample a new difference at all (an amplifier that stores
+its own offset on the top plates while a set tracks) is the change that would remove the term,
+and it needs the amplifier free in the tracking phase, which the cyclic stage does not have.
