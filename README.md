@@ -90,9 +90,10 @@ that run. Every row of signoff/fercal.toml simulates the extracted stage with th
 sampler, comparators and bias and the sampler's estimated wire loads; the loop bench alone
 rebuilds the stage from its schematic parts, so that it can probe inside it.
 
-The rows below are the ones that changed with this revision, from `signoff sim` of each bench at
-each corner on the commit named (the converter's figures from the same 30-conversion deck run
-outside the sign-off). A figure that misses its limit is listed in `signoff/pending`.
+The rows below are the ones that changed with this revision. The run named "CI run of c22566e"
+is the clean-clone .ci/run of that commit, read from its run folders before it had finished; the
+others are `signoff sim` of each bench at each corner on the commit named (the converter's figures
+from the same 30-conversion deck run outside the sign-off). A figure that misses its limit is listed in `signoff/pending`.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -101,13 +102,13 @@ outside the sign-off). A figure that misses its limit is listed in `signoff/pend
 | Inputs near the ends and near zero (edge_error, own row) | 1.0 LSB | 3.562 | 1.359 | 1.889 | the same, missed |
 | Inputs 5% beyond full scale clipped (edge_clipping, own row) | 0 LSB | 0 | 0 | 0 | the same |
 | Analog power at 1 MS/s (analog_power) | 0.8 mW | 0.760 | | | the same |
-| Residue fit, stage-level run (residue_fit) | 0.3 LSB | 0.050 | 0.084 | 0.290 | residue, 5eb60fc (typ, slow_cold) and ce3ad03 (fast_hot) |
-| One cubic for every cycle (residue_joint_fit, own row) | 0.3 LSB | 0.051 | 0.102 | 0.175 | the same |
+| Residue fit, stage-level run (residue_fit) | 0.3 LSB | 0.047 | 0.072 | 0.290 | residue, CI run of c22566e |
+| One cubic for every cycle (residue_joint_fit, own row) | 0.3 LSB | 0.050 | 0.094 | 0.175 | the same |
 | Wake to first good raw code, x = 0.5 and -0.5 (wake_time and own row) | 2 us | 1.417 | 1.417 | 1.417 | wake, cf9d419 |
 | Power-down current at DVDD 1.62 V (powerdown_current_split, own row) | 2 uA | | | 0.095 | powerdown, cf9d419 |
-| Refresh SNDR estimate (refresh_sndr_estimate, own row) | 57 dB | 54.94 | 55.75 | 54.01 | refresh, cf9d419, missed, estimate |
-| Model against transistors (model_agreement) | 2 mV | 0.208 | 0.175 | 3.284 | agreement, d5a1e58 and e93cfbe, missed at fast_hot |
-| SNDR after calibration on the model (sndr) | 56 dB | 54.33 | | | sndr, d5a1e58, missed |
+| Refresh SNDR estimate (refresh_sndr_estimate, own row) | 57 dB | 54.94 | 55.75 | 54.01 | refresh, CI run of c22566e, missed, estimate |
+| Model against transistors (model_agreement) | 2 mV | 0.208 | 0.175 | 3.284 | agreement, CI run of c22566e, missed at fast_hot |
+| SNDR after calibration on the model (sndr) | 56 dB | 54.33 | 55.32 | 52.73 | sndr, CI run of c22566e, missed |
 | Logic testbench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | | rtl, 45b7cc8 |
 
 The residue fit at fast_hot comes from the stage-level run, whose forced decisions leave a few
