@@ -92,7 +92,7 @@ def source(row, netlists):
 def table(rows, values):
     by_row = {}
     for name, where, value, unit, netlist in values:
-        corner = where.split()[0]
+        corner = where.split()[0].rstrip(",")
         by_row.setdefault(name, {}).setdefault(corner, []).append(value)
         by_row[name].setdefault("netlists", set()).add(netlist)
 
@@ -123,7 +123,11 @@ def write(values_path, config, run_name, output):
             f"Every figure below comes from {run_name}. A blank cell is a corner that the row does "
             "not judge or that did not run. Rows not met are listed with their reasons in "
             "signoff/pending. Noise figures are estimates from .noise and kT/C, because ngspice "
-            "has no periodic noise analysis.",
+            "has no periodic noise analysis. The source is the sign-off's label of the netlist: "
+            "'model' is the real-number model, 'configured' a command bench on the extracted "
+            "stage, and 'schematic' a plain deck whose sampler, comparators and bias are "
+            "schematic, with the stage extracted in the whole-circuit and power-down decks and "
+            "schematic in the comparator, bias, switch, loop and capacitor-match decks.",
             "",
             table(rows, values),
             "",

@@ -90,26 +90,49 @@ that run. Every row of signoff/fercal.toml simulates the extracted stage with th
 sampler, comparators and bias and the sampler's estimated wire loads; the loop bench alone
 rebuilds the stage from its schematic parts, so that it can probe inside it.
 
-The rows below are the ones that changed with this revision. The run named "CI run of c22566e"
-is the clean-clone .ci/run of that commit, read from its run folders before it had finished; the
-others are `signoff sim` of each bench at each corner on the commit named (the converter's figures
-from the same 30-conversion deck run outside the sign-off). A figure that misses its limit is listed in `signoff/pending`.
+The table gives every row of signoff/fercal.toml at every corner from .ci/run on a clean clone of commit c22566e (the worst
+value where a row runs more than once at a corner, for instance over mismatch samples). A figure
+that misses its limit is listed in `signoff/pending`.
 
-| Row | Limit | typ | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| Staircase levels held out of the training (convert_corners) | 1.0 LSB | 0.123 | 0.174 | 0.701 | convert deck, tree of e93cfbe |
-| Sine samples (convert_typ) | 1.0 LSB | 0.091 | | | the same |
-| Inputs near the ends and near zero (edge_error, own row) | 1.0 LSB | 3.562 | 1.359 | 1.889 | the same, missed |
-| Inputs 5% beyond full scale clipped (edge_clipping, own row) | 0 LSB | 0 | 0 | 0 | the same |
-| Analog power at 1 MS/s (analog_power) | 0.8 mW | 0.760 | | | the same |
-| Residue fit, stage-level run (residue_fit) | 0.3 LSB | 0.047 | 0.072 | 0.290 | residue, CI run of c22566e |
-| One cubic for every cycle (residue_joint_fit, own row) | 0.3 LSB | 0.050 | 0.094 | 0.175 | the same |
-| Wake to first good raw code, x = 0.5 and -0.5 (wake_time and own row) | 2 us | 1.417 | 1.417 | 1.417 | wake, cf9d419 |
-| Power-down current at DVDD 1.62 V (powerdown_current_split, own row) | 2 uA | | | 0.095 | powerdown, cf9d419 |
-| Refresh SNDR estimate (refresh_sndr_estimate, own row) | 57 dB | 54.94 | 55.75 | 54.01 | refresh, CI run of c22566e, missed, estimate |
-| Model against transistors (model_agreement) | 2 mV | 0.208 | 0.175 | 3.284 | agreement, CI run of c22566e, missed at fast_hot |
-| SNDR after calibration on the model (sndr) | 56 dB | 54.33 | 55.32 | 52.73 | sndr, CI run of c22566e, missed |
-| Logic testbench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | | rtl, 45b7cc8 |
+| Row | Limit | Unit | typ | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|---|
+| Residual of a third-order fit of the residue transfer, referred to the stage input (extracted stage) (residue_fit) | at most 0.3 | LSB | 0.0474 | 0.0719 | 0.2902 | configured |
+| From power-down release to the first raw code, nominal weights, within 2 LSB of its settled value (wake_time) | at most 2 | us | 1.417 | 1.417 | 1.417 | schematic |
+| Comparator offset sigma, untrimmed (schematic mismatch) (comparator_offset) | at most 20 | mV | 8.27 |  |  | schematic |
+| Residue amplifier loop phase margin in the amplify phase (amp_phase_margin) | at least 50 | deg | 92.42 | 92.72 | 93.11 | schematic |
+| CMFB loop phase margin in the amplify phase (cmfb_phase_margin) | at least 50 | deg | 94.91 | 97.96 | 94.6 | schematic |
+| SNDR after calibration at 1 MS/s, -1 dBFS near Nyquist (model, coefficients trained at the corner) (sndr) | at least 56 | dB | 54.33 | 55.32 | 52.73 | model |
+| Analog power at 1 MS/s (analog_power) | at most 0.8 | mW | 0.7597 |  |  | schematic |
+| Analog power-down current (powerdown_current) | at most 2 | uA |  |  | 0.09486 | schematic |
+| SNDR after calibration, stretch goal (sndr_stretch (stretch)) | at least 59 | dB | 54.33 | 55.32 | 52.73 | model |
+| Wake to first valid code, stretch goal (wake_time_stretch (stretch)) | at most 1.5 | us | 1.417 | 1.417 | 1.417 | schematic |
+| Leakage of the always-on logic that retains the coefficients, reported and not bound (retention_leakage (stretch)) | reported | nW |  |  |  | none |
+| Sine samples converted by the whole circuit, coefficients trained on the staircase (convert_typ) | at most 1 | LSB | 0.0912 |  |  | schematic |
+| Staircase levels converted by the whole circuit, held out of the training (convert_corners) | at most 1 | LSB | 0.1231 | 0.1737 | 0.7005 | schematic |
+| Bias reference within 1% of its final value after power-down release from the zero-current state (bias_startup) | at most 0.5 | us | 0.2128 | 0.3117 | 0.1612 | schematic |
+| Model residue against transistors over the staircase cycles (model_agreement) | at most 2 | mV | 0.2081 | 0.1752 | 3.284 | model |
+| Failures of the self-checking bench around the model (logic_bench) | at most 0 |  | 0 |  |  | configured |
+| Outputs unknown after reset in Icarus (logic_reset) | at most 0 |  | 0 |  |  | configured |
+| Routing violations after the stock OpenROAD flow (logic_route) | at most 0 |  |  |  |  | none |
+| Setup slack at the slow corner, 5% derate (logic_setup_slow) | at least 0 | ns |  |  |  | none |
+| Hold slack at the slow corner, 5% derate (logic_hold_slow) | at least 0 | ns |  |  |  | none |
+| Setup slack at the fast corner, 5% derate (logic_setup_fast) | at least 0 | ns |  |  |  | none |
+| Hold slack at the fast corner, 5% derate (logic_hold_fast) | at least 0 | ns |  |  |  | none |
+| Residual of one cubic fitted jointly to the first cycle and both sets, referred to the stage input, as the correction filter has it (extracted stage once it is in the converter) (residue_joint_fit) | at most 0.3 | LSB | 0.0499 | 0.0937 | 0.1746 | configured |
+| SNDR estimated from quantization, the budgeted 0.20 mV of other thermal noise and the kT/C of the NMOS-gate refresh referred to the input (an estimate from kT/C, not a noise simulation); 1 dB above the specification's 56 dB (refresh_sndr_estimate) | at least 57 | dB | 54.94 | 55.75 | 54.01 | configured |
+| Worst error against the ideal code of the inputs near both ends of the range (codes 1 and 1022), near zero (codes 510 and 513) and of the training levels, with coefficients trained by the bench on the even staircase levels (edge_error) | at most 1 | LSB | 3.562 | 1.359 | 1.889 | schematic |
+| Codes by which an input 5% beyond full scale (x = -1.05 and +1.05) falls short of its end code, 0 or 1023, after the clip of the calibrated code (edge_clipping) | at most 0 | LSB | 0 | 0 | 0 | schematic |
+| Worst on-resistance of each sampler switch over its own signal range (switch_resistance) | at most 1.5 | kOhm | 0.3229 | 1.02 | 0.428 | schematic |
+| Margin of the hi and lo thresholds at the input common mode to the first cycle's redundancy window, 0 to 300 mV (schematic mismatch) (first_cycle_threshold_margin) | at least 15 | mV | 49.27 | 30.81 | 47.8 | schematic |
+| Gain of capacitor set A against set B, referred to the 0.3 V stage input full scale, 30 mismatch samples (set_gain_match) | at most 0.2 | LSB | 0.09111 | 0.1385 |  | schematic |
+| From power-down release to the first raw code within 2 LSB of its settled value, at an input of the other sign (x = -0.5) (wake_time_negative_input) | at most 2 | us | 1.417 | 1.417 | 1.417 | schematic |
+| Analog power-down current with AVDD 1.98 V and DVDD 1.62 V (powerdown_current_split) | at most 2 | uA |  |  | 0.09486 | schematic |
+| Model residue against transistors over the staircase cycles at typical (model_agreement_typ) | at most 2 | mV | 0.2081 |  |  | model |
+
+The source column is the sign-off's label of the netlist: "model" is the real-number model,
+"configured" a command bench on the extracted stage, and "schematic" a plain deck whose sampler,
+comparators and bias are schematic, with the stage extracted in the whole-circuit and power-down
+decks and schematic in the comparator, bias, switch, loop and capacitor-match decks.
 
 The residue fit at fast_hot comes from the stage-level run, whose forced decisions leave a few
 late cycles overdriven, and the first cycle of the next frame carries some of that (0.290 LSB
@@ -222,8 +245,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 ## CI time
 
 CI must finish inside 120 minutes on a machine that may have only two cores, so .ci/run is held
-to 200 CPU-minutes (user plus system, `/usr/bin/time -v bash .ci/run`). A clean-clone run of
-commit 55b87c9 used 343 CPU-minutes, 54 minutes on 8 cores. What was done about it, and what was
+to 200 CPU-minutes (user plus system, `/usr/bin/time -v bash .ci/run`). The clean-clone run of commit c22566e on this
+machine (8 cores, with other work beside it) took 1:24:48 of wall time and 412 CPU-minutes
+(24602 s user, 133 s system), against 343 CPU-minutes for commit 55b87c9. What was done about it, and what was
 tried, is in doc/notes/ci-cpu-time.md; the budget is still missed (`ci_cpu` in signoff/pending).
 
 ## Not built yet
