@@ -9,6 +9,13 @@ from pathlib import Path
 CORNERS = ("typ", "slow_cold", "fast_hot")
 MODEL_BENCHES = ("agreement", "sndr")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+# what a row's own text leaves out: the wake bench's input, and where the wake fails
+ROW_NOTES = {
+    "wake_time": "figure at x = +0.5, and at x = -0.5 in wake_time_negative_input. Near full "
+                 "scale the wake fails at fast_hot: the first code misses its settled value by "
+                 "more than 2 LSB, and the first valid code comes one conversion later, past 2 us",
+    "wake_time_stretch": "figure at x = +0.5",
+}
 
 INTRODUCTION = """\
 # fercal datasheet
@@ -28,6 +35,10 @@ always-on logic supply.
 | Input | 1.2 Vpp differential full scale about 0.40 V, 50 ohm per side |
 | References | VREFP 0.70 V, VCMO 0.55 V, VREFN 0.40 V, VTHH 0.5875 V, VTHL 0.5125 V, 25 ohm each |
 | Clock | 12 MHz, 12 clocks a conversion |
+
+The calibrated figures hold at the supply and temperature where the coefficients were trained:
+coefficients trained at typ and held at slow_cold or fast_hot miss the conversion rows' 1 LSB by
+several LSB.
 
 ## Pins
 
@@ -107,7 +118,8 @@ def table(rows, values):
                 if numbers else None
             cells.append("" if worst is None else f"{worst:.4g}")
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row.get('about', row['name'])} ({row['name']}{stretch}) | "
+        note = f"; {ROW_NOTES[row['name']]}" if row["name"] in ROW_NOTES else ""
+        lines.append(f"| {row.get('about', row['name'])} ({row['name']}{stretch}){note} | "
                      f"{limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {source(row, found.get('netlists', set()))} |")
     return "\n".join(lines)

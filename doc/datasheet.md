@@ -17,6 +17,10 @@ always-on logic supply.
 | References | VREFP 0.70 V, VCMO 0.55 V, VREFN 0.40 V, VTHH 0.5875 V, VTHL 0.5125 V, 25 ohm each |
 | Clock | 12 MHz, 12 clocks a conversion |
 
+The calibrated figures hold at the supply and temperature where the coefficients were trained:
+coefficients trained at typ and held at slow_cold or fast_hot miss the conversion rows' 1 LSB by
+several LSB.
+
 ## Pins
 
 | Pin | Direction | Use |
@@ -36,7 +40,7 @@ Every figure below comes from .ci/run on a clean clone of commit c22566e. A blan
 | Row | Limit | Unit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|
 | Residual of a third-order fit of the residue transfer, referred to the stage input (extracted stage) (residue_fit) | at most 0.3 | LSB | 0.0474 | 0.0719 | 0.2902 | configured |
-| From power-down release to the first raw code, nominal weights, within 2 LSB of its settled value (wake_time) | at most 2 | us | 1.417 | 1.417 | 1.417 | schematic |
+| From power-down release to the first raw code, nominal weights, within 2 LSB of its settled value (wake_time); figure at x = +0.5, and at x = -0.5 in wake_time_negative_input. Near full scale the wake fails at fast_hot: the first code misses its settled value by more than 2 LSB, and the first valid code comes one conversion later, past 2 us | at most 2 | us | 1.417 | 1.417 | 1.417 | schematic |
 | Comparator offset sigma, untrimmed (schematic mismatch) (comparator_offset) | at most 20 | mV | 8.27 |  |  | schematic |
 | Residue amplifier loop phase margin in the amplify phase (amp_phase_margin) | at least 50 | deg | 92.42 | 92.72 | 93.11 | schematic |
 | CMFB loop phase margin in the amplify phase (cmfb_phase_margin) | at least 50 | deg | 94.91 | 97.96 | 94.6 | schematic |
@@ -44,7 +48,7 @@ Every figure below comes from .ci/run on a clean clone of commit c22566e. A blan
 | Analog power at 1 MS/s (analog_power) | at most 0.8 | mW | 0.7597 |  |  | schematic |
 | Analog power-down current (powerdown_current) | at most 2 | uA |  |  | 0.09486 | schematic |
 | SNDR after calibration, stretch goal (sndr_stretch (stretch)) | at least 59 | dB | 54.33 | 55.32 | 52.73 | model |
-| Wake to first valid code, stretch goal (wake_time_stretch (stretch)) | at most 1.5 | us | 1.417 | 1.417 | 1.417 | schematic |
+| Wake to first valid code, stretch goal (wake_time_stretch (stretch)); figure at x = +0.5 | at most 1.5 | us | 1.417 | 1.417 | 1.417 | schematic |
 | Leakage of the always-on logic that retains the coefficients, reported and not bound (retention_leakage (stretch)) | reported | nW |  |  |  | none |
 | Sine samples converted by the whole circuit, coefficients trained on the staircase (convert_typ) | at most 1 | LSB | 0.0912 |  |  | schematic |
 | Staircase levels converted by the whole circuit, held out of the training (convert_corners) | at most 1 | LSB | 0.1231 | 0.1737 | 0.7005 | schematic |

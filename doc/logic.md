@@ -102,6 +102,10 @@ A training run, as the testbench does it: write the step (0x4000), raise test, a
 for three frames while sending the reference codes, halve the step every few passes, and write
 0 to the step before leaving test mode.
 
+The calibrated codes hold at the supply and temperature where the coefficients were trained: the
+stage's gain moves with both and nothing in the logic tracks it, so coefficients trained at typ and
+held at slow_cold or fast_hot miss the conversion rows' 1 LSB by several LSB.
+
 ## Verification
 
 | Bench | What it checks | Figures |
